@@ -1,0 +1,52 @@
+# ingmir build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := ingmir_buffer ingmir_r1 ingmir_bias ingmir_a3_ota ingmir_r2_segment ingmir_tgate
+LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CELLS := build/spice/ingmir_core.spice build/spice/ingmir_a3.spice build/spice/ingmir_bias.spice
+
+.PHONY: all netlists schematics check-schematics pytest signoff test clean
+
+all: netlists
+	signoff sim signoff/ingmir.toml function --corner tt
+
+netlists: $(CELLS)
+
+# xschem views are drawn from the leaf netlists
+schematics:
+	python3 xschem/make_schematics.py leaves/*.spice
+
+check-schematics:
+	python3 xschem/make_schematics.py --check leaves/*.spice
+
+# xschem needs a .xschem folder in HOME, and undo in memory when many runs start at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+build/spice/ingmir_core.spice: spice/ingmir_core.spice build/xschem/ingmir_buffer.spice build/xschem/ingmir_r1.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/spice/ingmir_a3.spice: spice/ingmir_a3.spice spice/ingmir_decoder.spice build/xschem/ingmir_a3_ota.spice \
+		build/xschem/ingmir_r2_segment.spice build/xschem/ingmir_tgate.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/spice/ingmir_bias.spice: build/xschem/ingmir_bias.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/ingmir.toml
+
+test: check-schematics netlists pytest signoff
+
+clean:
+	rm -rf build

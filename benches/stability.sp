@@ -1,0 +1,101 @@
+* ingmir loop gains: buffers in common mode and in antiphase, A3 at codes 00, 01 and 10
+* each loop is opened at a gate by a probe source, so the returned signal sees no loading change
+.include ../spice/ingmir.spice
+.include rig.sp
+.include electrodes.sp
+
+vdp ep cm 0
+vdn en cm 0
+.param code0=0 code1=0
+vg0 g0s 0 {code0*vdd}
+vg1 g1s 0 {code1*vdd}
+xdut vdd 0 inp inn vref ibias g0 g1 out out1 fb1 out2 fb2 x xg ingmir_open
+
+* operating-point guesses, as in nodeset.sp for the closed amplifier
+.nodeset v(out)={vdd/2} v(x)={vdd/2} v(xg)={vdd/2} v(out1)={vcm} v(out2)={vcm} v(fb1)={vcm} v(fb2)={vcm}
+.nodeset v(xdut.xa3.tap1)={vdd/2} v(xdut.xa3.tap2)={vdd/2} v(xdut.xa3.tap3)={vdd/2} v(xdut.xa3.tap4)={vdd/2}
+
+* loop probes
+vprobe1 fb1 out1 dc 0 ac 1
+vprobe2 fb2 out2 dc 0 ac 1
+vprobe3 xg x dc 0 ac 0
+
+.control
+* buffers driven together
+ac dec 20 10 100meg
+let loop = -(v(out1) + v(out2))/(v(fb1) + v(fb2))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_cm when loop_db=0 fall=1
+meas ac phase_cm find loop_deg at=ugf_cm
+let pm_cm = 180 + phase_cm
+
+* buffers in antiphase
+alter @vprobe2[acphase]=180
+ac dec 20 10 100meg
+let loop = -(v(out1) - v(out2))/(v(fb1) - v(fb2))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_dm when loop_db=0 fall=1
+meas ac phase_dm find loop_deg at=ugf_dm
+let pm_dm = 180 + phase_dm
+
+* a3 at each code
+alter @vprobe1[acmag]=0
+alter @vprobe2[acmag]=0
+alter @vprobe3[acmag]=1
+ac dec 20 10 100meg
+let loop = -v(x)/v(xg)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_a3_28 when loop_db=0 fall=1
+meas ac phase_a3_28 find loop_deg at=ugf_a3_28
+let pm_28 = 180 + phase_a3_28
+
+alterparam code0=1
+reset
+alter @vprobe1[acmag]=0
+alter @vprobe2[acmag]=0
+alter @vprobe3[acmag]=1
+ac dec 20 10 100meg
+let loop = -v(x)/v(xg)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_a3_34 when loop_db=0 fall=1
+meas ac phase_a3_34 find loop_deg at=ugf_a3_34
+let pm_34 = 180 + phase_a3_34
+
+alterparam code0=0
+alterparam code1=1
+reset
+alter @vprobe1[acmag]=0
+alter @vprobe2[acmag]=0
+alter @vprobe3[acmag]=1
+ac dec 20 10 100meg
+let loop = -v(x)/v(xg)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_a3_40 when loop_db=0 fall=1
+meas ac phase_a3_40 find loop_deg at=ugf_a3_40
+let pm_40 = 180 + phase_a3_40
+
+let pm_buffer = ac1.pm_cm
+if ac2.pm_dm < pm_buffer
+  let pm_buffer = ac2.pm_dm
+end
+let pm_tia = ac3.pm_28
+if ac4.pm_34 < pm_tia
+  let pm_tia = ac4.pm_34
+end
+if pm_40 < pm_tia
+  let pm_tia = pm_40
+end
+echo "pm_buffer_cm_deg = $&ac1.pm_cm"
+echo "pm_buffer_dm_deg = $&ac2.pm_dm"
+echo "pm_tia_28_deg = $&ac3.pm_28"
+echo "pm_tia_34_deg = $&ac4.pm_34"
+echo "pm_tia_40_deg = $&pm_40"
+echo "pm_buffer_deg = $&pm_buffer"
+echo "pm_tia_deg = $&pm_tia"
+.endc
+.end

@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and its fix.
+Figures are schematic figures from ngspice runs at the corner named.
+
+Bias units that do not scale with fingers
+-----------------------------------------
+
+A tail drawn as W = 5 um in five fingers of 1 um carried 0.39 uA from the 100 nA
+reference unit (W = 1 um, L = 8 um) at tt instead of 0.5 uA, and one 5 um finger carried
+0.69 uA. The continuous models do not scale narrow nfet_01v8 devices linearly with W or
+with nf. The current sources are now single fingers whose widths were set by simulation
+(3.8 um for 0.5 uA, 1.7 um for 0.2 uA, 9.6 um for 1.4 uA). The two buffers' tails and
+sinks are still equal devices, which is what the matching needs.
+
+Copy ratio low by 2.6 %
+-----------------------
+
+The copy's drain sat about 0.35 V below VDD under its cascode while the driver's drain
+was the buffer output near VCM, so the copy carried 2.6 % less than the driver at tt and
+more at ff_hot. The driver now has a cascode on the same VCASP line as the copy, so both
+see the same drain voltage and the ratio is within 0.1 % at tt.
+
+Buffer gain loss at ff_hot
+--------------------------
+
+The differential loop gain of each buffer into R1/2 fell to about 12 at ff_hot, a 7.5 %
+loss of the 40 dB gain. A two-device stack in the mirror load made it worse (gain down to
+0.89), because the load's source-gate voltage then exceeded the drain voltage left by the
+driver and the output side of the mirror went into triode. The fix is a single L = 20 um
+load at W = 8 um, a driver at W = L = 8 um, and stacked input devices for output
+resistance. The buffer transfer into R1 is 0.975 at tt and 0.96 at ff_hot.
+
+False operating point at ss_hot
+-------------------------------
+
+With the kit's res_xhigh_po, ngspice's dynamic gmin stepping converged at ss_hot to a
+point with X at 2.47 V, OUT at -1.1 V and 2.9 mA flowing back into VDD, a solution no
+real circuit has. The operating point is now found by source stepping
+(``options = "gminsteps=0"`` in the sign-off configuration), which finds X at VREF at every
+corner.
+
+Latch-up of A3 in the supply ramp
+---------------------------------
+
+In one mismatch sample at tt the offset bench settled with OUT at -0.94 V, again a state
+no silicon can reach. The bench held VREF and the input common mode at their final values
+while VDD ramped from zero. The bench rig now ramps VREF and the common mode with the
+supply over the same 100 us, as the patch's own mid-rail reference would, and the same
+sample settles at 62 mV of offset.
+
+Turn-round mirror out of saturation
+-----------------------------------
+
+The turn-round mirror's drains sat at 0.14 V at tt, because the cascode (W = 4 um,
+L = 1 um) needed most of the 0.73 V cascode bias. The cascodes are now W = 8 um and
+L = 0.5 um, which leaves about 0.19 V across the mirror devices at tt.
+
+Buffer phase margin in the common-mode loop
+-------------------------------------------
+
+With a nulling resistor of about 106 kohm (close to 1/gm of the driver) the common-mode
+loop of the buffers had 47 degrees of margin at tt, with a crossover of 66 kHz, while the
+differential loop, whose output R1/2 loads, had 87 degrees. The output node of the
+common-mode loop carries the large feedback gate, so its pole is low. A 210 kohm resistor
+puts the left-half-plane zero near that pole, and the common-mode margin became 78 degrees
+at tt.
+
+Single-buffer probe against the common-mode probe
+-------------------------------------------------
+
+A probe in one buffer with the other loop closed sees R1 to a low-impedance node and reads
+like the differential loop (87 to 90 degrees at tt in the runs above). The common-mode
+loop, with no current in R1, is the worse one, so the stability bench prints the smaller
+of the two margins from the in-phase and antiphase injections.
+
+Bench codes that did not change
+-------------------------------
+
+The first bandwidth and stability benches changed the gain code with ``alter`` of a
+source whose value was ``{vdd}``. Inside ``.control`` that left the code at 00, so the
+three bandwidths read equal. The code is now a parameter changed by ``alterparam`` and
+``reset``, and the loop probes are set again after each ``reset``.
+
+Resistor bodies are silent in .noise
+------------------------------------
+
+The kit's res_xhigh_po body is a behavioural resistor, and in the noise run only its heads
+make noise. The noise bench measures R1 and the 40 dB string on copies of the real cells
+and adds their thermal noise, scaled from the 1 kohm lead at the same temperature. At tt
+this adds 0.32 uVrms (root-sum-square) to the simulated 4.88 uVrms.
+
+A bias diode outside the model bins
+-----------------------------------
+
+An nfet_01v8 of W = 0.42 um and L = 20 um stopped ngspice at ss with a negative Pclm in its
+model bin. The NMOS cascode bias diode is W = 0.5 um.
+
+Gain pins left open
+-------------------
+
+A transient run at tt (schematic) with G0 and G1 open and 5 mVpp at 40 Hz on the inputs
+settled with both pins at 0 V through the pull-downs, en28 asserted, OUT swinging
+0.122 Vpp about 0.902 V (27.8 dB) and 5.0 uA drawn from VDD with the bias current. The
+deck was a one-off run outside CI.

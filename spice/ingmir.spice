@@ -1,0 +1,27 @@
+* ingmir: top level with estimated wire loads
+* ingmir_open brings out the loop nodes for the stability bench, ingmir closes them
+
+.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG
+xcore VDD VSS INP INN OUT1 FB1 OUT2 FB2 copy1 X IBIAS vcasp vcasn ingmir_core
+xa3 VDD VSS VREF X XG OUT copy1 G0 G1 IBIAS vcasn ingmir_a3
+xbias VDD VSS IBIAS vcasp vcasn ingmir_bias
+
+* wire loads, about 0.1 fF/um of metal 2 over the routes expected between blocks
+cwinp INP VSS 20f
+cwinn INN VSS 20f
+cwout1 OUT1 VSS 30f
+cwout2 OUT2 VSS 30f
+cwcopy1 copy1 VSS 40f
+cwx X VSS 40f
+cwout OUT VSS 30f
+cwvref VREF VSS 30f
+cwibias IBIAS VSS 60f
+cwvcasp vcasp VSS 40f
+cwvcasn vcasn VSS 30f
+cwg0 G0 VSS 20f
+cwg1 G1 VSS 20f
+.ends
+
+.subckt ingmir VDD VSS INP INN VREF IBIAS G0 G1 OUT
+xtop VDD VSS INP INN VREF IBIAS G0 G1 OUT out1 out1 out2 out2 x x ingmir_open
+.ends
