@@ -16,8 +16,10 @@ XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for a crossover near 10 
 XMP3 OUT n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ; weak inversion so OUT reaches 1.31 V at 1.62 V
 XMN4 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=9.6 L=8 nf=1 ; 1.4 uA for 1 Mohm and the R2 string at full swing
 * turn-round mirror for the A1 copy
-XMN5 m1 MIRIN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ; plain nfet_01v8 for low flicker noise
-XMN6 MIRIN VCASN m1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ; cascode holds the mirror drains equal
-XMN7 m2 MIRIN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ; matches XMN5
-XMN8 X VCASN m2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ; matches XMN6, sinks the copy from X
+XMN5 m1 MIRIN q1 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; nfet_01v8 in strong inversion, low gm and flicker noise
+XMN9 q1 MIRIN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; lower half of the XMN5 stack
+XMN6 MIRIN VCASN m1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ; lvt cascode leaves 0.35 V across the mirror
+XMN7 m2 MIRIN q2 VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; matches XMN5
+XMN10 q2 MIRIN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; matches XMN9
+XMN8 X VCASN m2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ; matches XMN6, sinks the copy from X
 .ends

@@ -1,12 +1,14 @@
 .subckt ingmir_buffer VDD VSS INP FB OUT COPY VBN VCASP VCASN
-* input pair, two-device stacks for output resistance
-XMN1 n1 INP s1 VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; 1000 um2 per stack for a buffer offset below 0.6 mV
-XMN5 s1 INP tail VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; lower half of the XMN1 stack
-XMN2 n2 FB s2 VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; matches XMN1
+* input pair, self-cascoded
+XMN5 s1 INP tail VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; 500 um2 sets gm, offset and flicker noise
+XMN1 n1 INP s1 VSS sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 ; wide upper device acts as a cascode, first-stage gain for the loop into R1
 XMN6 s2 FB tail VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; matches XMN5
-* mirror load
-XMP1 n1 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; long so its flicker noise and gm stay low
-XMP2 n2 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; matches XMP1
+XMN2 n2 FB s2 VSS sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 ; matches XMN1
+* mirror load, self-cascoded
+XMP7 p1 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; long so its flicker noise and gm stay low
+XMP1 n1 n2 p1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ; wide upper device costs little headroom
+XMP8 p2 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; matches XMP7
+XMP2 n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ; matches XMP1
 * tail
 XMN3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=8 nf=1 ; 0.5 uA from the 100 nA unit, width set by simulation because narrow devices do not scale
 * miller compensation
@@ -15,8 +17,9 @@ XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for about 100 kHz gain-b
 * class-a output
 XMP3 dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ; driver for Iq plus signal current
 XMP6 OUT VCASP dd VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; cascode gives the driver the copy's drain voltage
-XMN4 sk VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=8 nf=1 ; sink of Iq = 0.5 uA, sized as the tail
-XMN7 OUT VCASN sk VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ; cascode, so the common mode at OUT leaves Iq and the copies alone
+XMN4 sk VCASN sm VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; sink of Iq = 0.5 uA in strong inversion on the VCASN line, low gm for low noise
+XMN8 sm VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; lower half of the XMN4 stack, 200 um2 per sink
+XMN7 OUT VCASN sk VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ; lvt cascode leaves 0.35 V across the sink, holds Iq against the common mode at OUT
 * supply-current copy
 XMP4 cd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ; equal to the driver so k = 1
 XMP5 COPY VCASP cd VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; cascode, wide so the copy keeps its drain voltage
