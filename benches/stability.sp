@@ -12,7 +12,9 @@ vg1 g1s 0 {code1*vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out out1 fb1 out2 fb2 x xg ingmir_open
 
 * operating-point guesses, as in nodeset.sp for the closed amplifier
-.nodeset v(out)={vdd/2} v(x)={vdd/2} v(xg)={vdd/2} v(out1)={vcm} v(out2)={vcm} v(fb1)={vcm} v(fb2)={vcm}
+* each probe gets a guess on its amplifier side only: with guesses on both sides, source stepping
+* failed at code 10 at ss_cold_cmlow and ngspice fell back to a transient op that left VREF at 0 V
+.nodeset v(out)={vdd/2} v(x)={vdd/2} v(out1)={vcm} v(out2)={vcm}
 .nodeset v(xdut.xa3.tap1)={vdd/2} v(xdut.xa3.tap2)={vdd/2} v(xdut.xa3.tap3)={vdd/2} v(xdut.xa3.tap4)={vdd/2}
 
 * loop probes

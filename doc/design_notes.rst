@@ -41,14 +41,32 @@ real circuit has. The operating point is now found by source stepping
 (``options = "gminsteps=0"`` in the sign-off configuration), which finds X at VREF at every
 corner.
 
-Latch-up of A3 in the supply ramp
----------------------------------
+False states in the supply ramp
+-------------------------------
 
-In one mismatch sample at tt the offset bench settled with OUT at -0.94 V, again a state
-no silicon can reach. The bench held VREF and the input common mode at their final values
-while VDD ramped from zero. The bench rig now ramps VREF and the common mode with the
-supply over the same 100 us, as the patch's own mid-rail reference would, and the same
-sample settles at 62 mV of offset.
+In one mismatch sample at tt the offset bench settled with OUT at -0.94 V, a state no
+silicon can reach. The bench then held VREF and the input common mode at their final values
+while VDD ramped from zero. The rig was changed to ramp VREF and the common mode with the
+supply over the same 100 us, and that sample settled at 62 mV of offset.
+
+That was not the whole cause. After the buffers and sinks were redesigned, the ``offset``
+bench of ``signoff sim signoff/ingmir.toml offset`` (schematic) again missed the 0.25 V
+limit in one sample of each slow corner: 1.79 V at ss_cold_cmhigh (sample 9), 2.04 V at
+ss_cold_cmlow (sample 1) and 1.99 V at ss_hot (sample 20). In sample 9 at ss_cold_cmhigh
+OUT fell to -0.98 V about 65 us into the ramp, X to -0.79 V, one tap of the R2 string
+read 3.27 V and the next 4.6e8 V, and 3 mA flowed back into VDD. The kit's res_xhigh_po
+body is ``rbody*(1.1228 - 0.1228*sqrt(1 + (k*V)^2))`` with k near 0.125 per volt for a
+W = 1 um, L = 10 um unit, so the body turns negative, a source of energy, above about
+73 V across a unit. One Newton overshoot during a long time step put the transient on
+that branch, and it stayed there. It is the same model trap as the false operating point
+at ss_hot above, not a latch-up.
+
+Fix: the rig's ramps are written as 50 segments of 2 us. Each corner is a breakpoint, so
+the time step stays short while the circuit wakes up. The same sample then settles at
+0.123 V in 6.9 s of run time (a limit of 5 us on the step gave the same 0.123 V in 21 s,
+1 us in 88 s). With the new rig, ``signoff sim signoff/ingmir.toml offset`` (schematic,
+20 samples at each of the five corners) gave a worst offset of 0.179 V at ss_hot
+(sample 16), and no sample outside the limit.
 
 Turn-round mirror out of saturation
 -----------------------------------
@@ -104,3 +122,44 @@ A transient run at tt (schematic) with G0 and G1 open and 5 mVpp at 40 Hz on the
 settled with both pins at 0 V through the pull-downs, en28 asserted, OUT swinging
 0.122 Vpp about 0.902 V (27.8 dB) and 5.0 uA drawn from VDD with the bias current. The
 deck was a one-off run outside CI.
+
+Stability bench on a transient operating point
+----------------------------------------------
+
+The first full ``signoff run signoff/ingmir.toml`` after the supply-ramp fix above gave no
+stability figure at ss_cold_cmlow (schematic). At code 10, source stepping failed to find
+the operating point, and ngspice fell back to a transient operating point in which every
+ramped source stood at its time-zero value, so VREF, X and OUT sat at 0 V and the A3 loop
+gain never crossed 0 dB. The bench had start guesses on both sides of each loop probe. With
+one guess per probe, on the amplifier side as in the closed-loop benches, source stepping
+converges at every code and corner. ``signoff sim signoff/ingmir.toml stability``
+(schematic) then gave a worst buffer margin of 61.3 degrees (common-mode loop, ff_hot) and
+a worst A3 margin of 86.3 degrees (code 10, ff_hot).
+
+Noise over the limit at ss_hot
+------------------------------
+
+The first cut missed the noise limit at ss_hot. ``signoff sim signoff/ingmir.toml noise``
+on its leaves (schematic) gave 4.77 uVrms at tt and 5.27 uVrms at ss_hot against 5 uVrms.
+The current of each buffer's sink must come from its driver, so the sink's noise current
+reaches X through the copies one for one, and the first-cut sinks (W = 3.8 um, L = 8 um on
+the tail's bias line) ran in moderate inversion with a high gm for their 0.5 uA. The sinks
+are now two stacked W = 5 um, L = 20 um devices on the VCASN line, with lvt cascodes so that
+the longer devices keep their drain voltage, and the turn-round mirror got the same stacks.
+The buffer input pair and its load became self-cascoded pairs (a long lower device for gm,
+offset and flicker noise, a wide upper device as cascode) to keep the first-stage gain. The
+same bench then gave 4.47 uVrms at tt and 4.71 uVrms at ss_hot, and the worst CMRR of
+``signoff sim signoff/ingmir.toml cmrr`` moved from 80.7 dB to 79.4 dB (ss_cold_cmlow).
+
+Operating-point options
+-----------------------
+
+The sign-off configuration runs ngspice with ``noopiter gminsteps=0 rshunt=1e12``: no
+direct Newton solve, no gmin stepping, straight to source stepping, and 1 Tohm from every
+node to ground. With ``gminsteps=0`` alone, ``signoff sim`` of every bench on the present
+leaves (schematic) passed all rows but two: three CMRR samples (tt sample 14, ss_cold_cmlow
+samples 9 and 14) stopped with the res_xhigh_po body evaluated at 1.5e154 V, and the
+offset of ss_hot sample 8 settled at 0.71 V with OUT at 0.10 V. The CMRR failures are the
+model trap described above. The offset sample also pulled 0.9 uA through the 1 kohm VREF
+resistor, whose node drives only gates, so it is taken for the same trap, but it was not
+traced further. Each 1 Tohm shunt carries at most 2 pA, far below any current in the design.
