@@ -1,35 +1,15 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "function_gain.py"
+from postrun import figures, run_deck, run_script, write_wrdata
+
 STEP = 100e-6
 NOMINAL_DB = {"00": 28.0, "01": 34.0, "10": 40.0, "11": 40.0}
 WINDOWS = ["00:0.150:0.200", "01:0.350:0.400", "10:0.550:0.600", "11:0.750:0.800"]
 EDGES = [0.3, 0.5, 0.7]
 
 
-def write_wrdata(path, time, *vectors):
-    with open(path, "w") as handle:
-        for index, instant in enumerate(time):
-            fields = []
-            for vector in vectors:
-                fields += [instant, vector[index]]
-            handle.write("".join(f" {value:.8e} " for value in fields) + "\n")
-
-
 def run(folder, *options):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *options],
-        cwd=folder, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split(" = ") for line in result.stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+    return run_script("function_gain.py", folder, *options)
 
 
 def window_options(windows=WINDOWS):
@@ -99,11 +79,7 @@ wrdata function.dat v(in) v(out)
 .endc
 .end
 """
-    (tmp_path / "function.cir").write_text(deck)
-    spice = subprocess.run(["ngspice", "-b", "function.cir"], cwd=tmp_path, capture_output=True, text=True)
-    assert spice.returncode == 0, spice.stdout + spice.stderr
-
-    rows = (tmp_path / "function.dat").read_text().splitlines()
+    rows = run_deck(tmp_path, "function", deck)
     assert len(rows[0].split()) == 4
 
     result = figures(run(tmp_path, *window_options()))

@@ -1,32 +1,12 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "thd.py"
+from postrun import figures, run_deck, run_script, write_wrdata
+
 STEP = 25e-6
 
 
-def write_wrdata(path, time, *vectors):
-    with open(path, "w") as handle:
-        for index, instant in enumerate(time):
-            fields = []
-            for vector in vectors:
-                fields += [instant, vector[index]]
-            handle.write("".join(f" {value:.8e} " for value in fields) + "\n")
-
-
 def run(folder, *options):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *options],
-        cwd=folder, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split(" = ") for line in result.stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+    return run_script("thd.py", folder, *options)
 
 
 def measure(folder, time, signal, *extra):
@@ -75,11 +55,7 @@ wrdata thd.dat v(sig)
 .endc
 .end
 """
-    (tmp_path / "thd.cir").write_text(deck)
-    spice = subprocess.run(["ngspice", "-b", "thd.cir"], cwd=tmp_path, capture_output=True, text=True)
-    assert spice.returncode == 0, spice.stdout + spice.stderr
-
-    rows = (tmp_path / "thd.dat").read_text().splitlines()
+    rows = run_deck(tmp_path, "thd", deck)
     assert len(rows[0].split()) == 2
 
     result = figures(run(tmp_path, "--file", "thd.dat", "--f0", "40", "--cycles", "4", "--harmonics", "10"))

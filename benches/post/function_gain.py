@@ -10,10 +10,6 @@ NOMINAL_DB = {"00": 28.0, "01": 34.0, "10": 40.0, "11": 40.0}
 MINIMUM_SAMPLES = 100
 
 
-class MeasureError(Exception):
-    pass
-
-
 def parse_window(text):
     parts = text.split(":")
     if len(parts) != 3:
@@ -35,21 +31,21 @@ def window_gain(time, signal, response, start, stop, step):
     # wrdata rounds the time column, so widen the bounds slightly to keep a sample sitting on one
     slack = 1e-6 * step
     if start < time[0] - slack or stop > time[-1] + slack:
-        raise MeasureError(
+        raise wrdata.MeasureError(
             f"window {start:g}..{stop:g} s lies outside the data"
             f" ({time[0]:g}..{time[-1]:g} s)")
 
     inside = (time >= start - slack) & (time <= stop + slack)
     count = int(np.count_nonzero(inside))
     if count < MINIMUM_SAMPLES:
-        raise MeasureError(
+        raise wrdata.MeasureError(
             f"window {start:g}..{stop:g} s holds {count} samples, need {MINIMUM_SAMPLES}")
 
     signal = signal[inside] - np.mean(signal[inside])
     response = response[inside] - np.mean(response[inside])
     power = np.sum(signal * signal)
     if not power > 0:
-        raise MeasureError(f"window {start:g}..{stop:g} s has no input signal")
+        raise wrdata.MeasureError(f"window {start:g}..{stop:g} s has no input signal")
     return np.sum(response * signal) / power
 
 
@@ -62,10 +58,10 @@ def measure(path, windows):
     for code, start, stop in windows:
         try:
             gain = window_gain(time, signal, response, start, stop, step)
-        except MeasureError as error:
-            raise MeasureError(f"code {code}: {error}") from None
+        except wrdata.MeasureError as error:
+            raise wrdata.MeasureError(f"code {code}: {error}") from None
         if not (np.isfinite(gain) and gain > 0):
-            raise MeasureError(
+            raise wrdata.MeasureError(
                 f"code {code}: gain {gain:.6g} is not positive, output inverted or dead")
         gain_db = 20 * np.log10(gain)
         figures[f"gain_{code}_db"] = gain_db
@@ -90,19 +86,7 @@ def main():
     if repeated:
         parser.error(f"code given more than once: {' '.join(repeated)}")
 
-    try:
-        figures = measure(args.file, args.window)
-    except (wrdata.WrdataError, MeasureError) as error:
-        print(f"function_gain: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"function_gain: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return wrdata.report("function_gain", measure, args.file, args.window)
 
 
 if __name__ == "__main__":

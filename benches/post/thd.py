@@ -7,10 +7,6 @@ import numpy as np
 import wrdata
 
 
-class MeasureError(Exception):
-    pass
-
-
 def harmonic_amplitudes(signal, cycles, harmonics):
     count = len(signal)
     signal = signal - np.mean(signal)
@@ -30,15 +26,15 @@ def measure(path, f0, cycles, harmonics):
     ratio = 1 / (f0 * step)
     per_period = round(ratio)
     if per_period < 1 or abs(ratio - per_period) > 1e-6 * ratio:
-        raise MeasureError(
+        raise wrdata.MeasureError(
             f"step {step:.9g} s does not divide the period of {f0:g} Hz"
             f" ({ratio:.6f} samples per period)")
     if per_period <= 2 * harmonics:
-        raise MeasureError(
+        raise wrdata.MeasureError(
             f"{per_period} samples per period cannot resolve harmonic {harmonics}")
     window = cycles * per_period
     if window > len(time):
-        raise MeasureError(
+        raise wrdata.MeasureError(
             f"{cycles} cycles need {window} samples, the file holds {len(time)}")
 
     trace = values[0][-window:]
@@ -48,7 +44,7 @@ def measure(path, f0, cycles, harmonics):
     # a flat trace leaves only rounding residue, so compare with the trace level
     # rather than with zero to avoid reporting distortion of nothing
     if not fundamental > 1e-7 * np.max(np.abs(trace)):
-        raise MeasureError(f"no fundamental at {f0:g} Hz (amplitude {fundamental:.3g} V)")
+        raise wrdata.MeasureError(f"no fundamental at {f0:g} Hz (amplitude {fundamental:.3g} V)")
 
     thd = 100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental
     return {"thd_pct": thd, "fundamental_v": fundamental}
@@ -69,19 +65,7 @@ def main():
     if args.harmonics < 2:
         parser.error("--harmonics must be at least 2")
 
-    try:
-        figures = measure(args.file, args.f0, args.cycles, args.harmonics)
-    except (wrdata.WrdataError, MeasureError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"thd: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+    return wrdata.report("thd", measure, args.file, args.f0, args.cycles, args.harmonics)
 
 
 if __name__ == "__main__":

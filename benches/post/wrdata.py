@@ -1,4 +1,4 @@
-"""Reader for data files written by ngspice's wrdata command.
+"""Reader for data files written by ngspice's wrdata command, and the figure report of the post scripts.
 
 After linearize, ``wrdata FILE v1 v2 ...`` writes one row per time point and
 no header. Every vector contributes two columns, its scale and its value, so a
@@ -8,6 +8,7 @@ column count no longer identifies the vectors.
 """
 
 import math
+import sys
 
 import numpy as np
 
@@ -81,3 +82,25 @@ def uniform_step(time):
             f"time step is not uniform (step {step:.6g} s, deviation {deviation:.3g} s);"
             " run linearize before wrdata")
     return step
+
+
+
+class MeasureError(Exception):
+    pass
+
+
+def report(tool, measure, *args):
+    """Run a measurement, print its figures as 'name = value' and return the exit status."""
+    try:
+        figures = measure(*args)
+    except (WrdataError, MeasureError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
