@@ -12,6 +12,9 @@ vg1 g1s 0 {vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
+* the figure is printed only when the operating point is the amplifier's own, as in gain.sp
+op
+let op_ok = abs(v(xdut.x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
 ac lin 3 49 51
 meas ac ad find vm(out) at=50
 
@@ -22,6 +25,8 @@ ac lin 3 49 51
 meas ac acm find vm(out) at=50
 
 let cmrr = 20*log10(ac1.ad/acm)
-echo "cmrr_db = $&cmrr"
+if op1.op_ok
+  echo "cmrr_db = $&cmrr"
+end
 .endc
 .end

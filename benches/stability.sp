@@ -23,6 +23,14 @@ vprobe2 fb2 out2 dc 0 ac 1
 vprobe3 xg x dc 0 ac 0
 
 .control
+* a failed operating point falls back to a transient one with the ramps at zero, and a Newton
+* overshoot can settle in a false state, so each code's operating point is checked first:
+* A3 must hold X within 100 mV of VREF, with OUT between the rails
+* (the flags are kept as variables, because ngspice does not number the op plots in order)
+op
+let ok = abs(v(x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+set ok28 = "$&ok"
+
 * buffers driven together
 ac dec 20 10 100meg
 let loop = -(v(out1) + v(out2))/(v(fb1) + v(fb2))
@@ -56,6 +64,9 @@ let pm_28 = 180 + phase_a3_28
 
 alterparam code0=1
 reset
+op
+let ok = abs(v(x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+set ok34 = "$&ok"
 alter @vprobe1[acmag]=0
 alter @vprobe2[acmag]=0
 alter @vprobe3[acmag]=1
@@ -70,6 +81,9 @@ let pm_34 = 180 + phase_a3_34
 alterparam code0=0
 alterparam code1=1
 reset
+op
+let ok = abs(v(x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+set ok40 = "$&ok"
 alter @vprobe1[acmag]=0
 alter @vprobe2[acmag]=0
 alter @vprobe3[acmag]=1
@@ -81,23 +95,20 @@ meas ac ugf_a3_40 when loop_db=0 fall=1
 meas ac phase_a3_40 find loop_deg at=ugf_a3_40
 let pm_40 = 180 + phase_a3_40
 
-let pm_buffer = ac1.pm_cm
-if ac2.pm_dm < pm_buffer
-  let pm_buffer = ac2.pm_dm
-end
-let pm_tia = ac3.pm_28
-if ac4.pm_34 < pm_tia
-  let pm_tia = ac4.pm_34
-end
-if pm_40 < pm_tia
-  let pm_tia = pm_40
-end
+compose pms_buffer values $&ac1.pm_cm $&ac2.pm_dm
+compose pms_tia values $&ac3.pm_28 $&ac4.pm_34 $&ac5.pm_40
+let pm_buffer = vecmin(pms_buffer)
+let pm_tia = vecmin(pms_tia)
 echo "pm_buffer_cm_deg = $&ac1.pm_cm"
 echo "pm_buffer_dm_deg = $&ac2.pm_dm"
 echo "pm_tia_28_deg = $&ac3.pm_28"
 echo "pm_tia_34_deg = $&ac4.pm_34"
-echo "pm_tia_40_deg = $&pm_40"
-echo "pm_buffer_deg = $&pm_buffer"
-echo "pm_tia_deg = $&pm_tia"
+echo "pm_tia_40_deg = $&ac5.pm_40"
+if $ok28 and $ok34 and $ok40
+  echo "pm_buffer_deg = $&pm_buffer"
+  echo "pm_tia_deg = $&pm_tia"
+else
+  echo "operating point off at one code: X not at VREF, no figure printed"
+end
 .endc
 .end

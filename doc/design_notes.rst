@@ -163,3 +163,24 @@ offset of ss_hot sample 8 settled at 0.71 V with OUT at 0.10 V. The CMRR failure
 model trap described above. The offset sample also pulled 0.9 uA through the 1 kohm VREF
 resistor, whose node drives only gates, so it is taken for the same trap, but it was not
 traced further. Each 1 Tohm shunt carries at most 2 pA, far below any current in the design.
+
+Figures from a false operating point
+------------------------------------
+
+The AC and noise benches printed their figures from whatever operating point ngspice
+settled on. A trial rig that drove the supply, the reference and the common mode from one
+ramp source through three voltage-controlled sources settled, in ``signoff sim
+signoff/ingmir.toml cmrr --corner tt`` (schematic), at tt sample 11 on X = 2.66 V and OUT =
+-1.05 V with VREF at 0.90 V: source stepping had ended on the res_xhigh_po trap described
+above. With the rig's three separate sources, the same sample settles at X = 0.891 V and
+CMRR 95.1 dB. The trial rig was dropped. The gain, cmrr, bandwidth, noise and stability
+benches now run ``op`` first and print their figure only when A3 holds X within 100 mV of
+VREF, VREF stands above 0.45 VDD and OUT lies between the rails, so a false state leaves
+the row unmeasured, which fails it, instead of giving a number. The bandwidth and stability
+benches check each gain code's operating point, keep the flags as ngspice variables (the op
+plots are not numbered in order: the stability bench's second op landed in a plot named
+op3) and take the worst of their figures with ``vecmin``. The whole ``signoff run
+signoff/ingmir.toml`` after this change (schematic, 2026-12-25) measured every row at every
+corner it names; bandwidth_min moved from 5418.4 Hz to 5420.6 Hz and the phase margins by
+less than 0.01 degrees. Each AC run now follows an explicit ``op``; that this moved the
+converged point slightly is a guess, not traced.
