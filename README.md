@@ -53,7 +53,7 @@ hand-written SPICE under spice/.
 
 The figures below are schematic figures: the transistor netlists of the leaf cells with
 junction areas and the estimated wire loads of the top level, no layout. They come from
-`signoff run signoff/ingmir.toml` as `make test` runs it in CI, on 2026-12-24, with 20
+`signoff run signoff/ingmir.toml` as `make test` runs it in CI, on 2026-12-25, with 20
 fixed-seed mismatch samples at each corner for the CMRR and offset rows. The corners are tt
 (1.8 V, 27 C, common mode 0.9 V), ss_cold_cmhigh and ss_cold_cmlow (1.62 V, 0 C, 1.0 V and
 0.8 V), ss_hot (1.62 V, 70 C, 1.0 V) and ff_hot (1.98 V, 70 C, 0.8 V). The verdict of that
@@ -67,16 +67,16 @@ the 20 tt samples in this run is 91.8 dB, and 8 samples fall below 90 dB.
 | cmrr_50hz | at least 76 | 79.374 | dB | ss_cold_cmlow sample 9 | met |
 | gain_40db | at least 39, at most 41 | 39.908 | dB | ff_hot | met |
 | offset_40db | at most 0.25 | 0.17876 | V | ss_hot sample 16 | met |
-| bandwidth_min | at least 250 | 5418.4 | Hz | ss_hot | met |
+| bandwidth_min | at least 250 | 5420.6 | Hz | ss_hot | met |
 | noise_input | at most 5 | 4.7124 | uV | ss_hot | met |
 | thd_40hz | at most 0.5 | 0.061256 | % | ff_hot | met |
 | supply_current | at most 10 | 5.2408 | uA | tt | met |
 | cmrr_typical_stretch | at least 90 | 83.301 | dB | tt sample 9 | missed (stretch) |
-| bandwidth_ratio_stretch | at least 0.7692, at most 1.3 | 1.0006 |  | tt | met (stretch) |
+| bandwidth_ratio_stretch | at least 0.7692, at most 1.3 | 1.0011 |  | ff_hot | met (stretch) |
 | function_typical | at most 1 | 0.079474 | dB | tt | met |
 | function | at most 1 | 0.16241 | dB | ff_hot | met |
-| stability_buffer | at least 60 | 61.307 | deg | ff_hot | met |
-| stability_tia | at least 60 | 86.331 | deg | ff_hot | met |
+| stability_buffer | at least 60 | 61.310 | deg | ff_hot | met |
+| stability_tia | at least 60 | 86.332 | deg | ff_hot | met |
 | model_agreement | at most 0.25 | - | dB | - | pending, not built |
 | logic_bench | at most 0 | - |  | - | pending, not built |
 | flow_violations | at most 0 | - |  | - | pending, not built |
