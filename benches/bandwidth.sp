@@ -1,6 +1,7 @@
 * ingmir -3 dB bandwidth at codes 00, 01 and 10
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include electrodes.sp
 .include nodeset.sp
 
@@ -12,12 +13,10 @@ vg1 g1s 0 {code1*vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
-* a failed operating point falls back to a transient one with the ramps at zero, and a Newton
-* overshoot can settle in a false state, so each code's operating point is checked first:
-* A3 must hold X within 100 mV of VREF, with OUT between the rails
-* (the flags are kept as variables, because ngspice does not number the op plots in order)
+* each code's operating point is checked with op_ok (opguard.sp) before its figure is printed;
+* the flags are kept as variables, because ngspice does not number the op plots in order
 op
-let ok = abs(v(xdut.x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
 set ok28 = "$&ok"
 ac dec 20 10 1meg
 meas ac flat28 find vdb(out) at=10
@@ -27,7 +26,7 @@ meas ac bw28 when vdb(out)=edge28 fall=1
 alterparam code0=1
 reset
 op
-let ok = abs(v(xdut.x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
 set ok34 = "$&ok"
 ac dec 20 10 1meg
 meas ac flat34 find vdb(out) at=10
@@ -38,7 +37,7 @@ alterparam code0=0
 alterparam code1=1
 reset
 op
-let ok = abs(v(xdut.x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
 set ok40 = "$&ok"
 ac dec 20 10 1meg
 meas ac flat40 find vdb(out) at=10
@@ -46,16 +45,18 @@ let edge40 = flat40 - 3
 meas ac bw40 when vdb(out)=edge40 fall=1
 
 compose bws values $&ac1.bw28 $&ac2.bw34 $&ac3.bw40
+* a measurement that failed drops out of compose, so all three codes must be there
+let complete = length(bws) eq 3
 let lowest = vecmin(bws)
 let ratio = ac3.bw40/ac1.bw28
 echo "bw_28db_hz = $&ac1.bw28"
 echo "bw_34db_hz = $&ac2.bw34"
 echo "bw_40db_hz = $&ac3.bw40"
-if $ok28 and $ok34 and $ok40
+if $ok28 and $ok34 and $ok40 and complete
   echo "bw_min_hz = $&lowest"
   echo "bw_ratio = $&ratio"
 else
-  echo "operating point off at one code: X not at VREF, no figure printed"
+  echo "operating point off or a figure missing at one code, no figure printed"
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 * ingmir cmrr at 50 Hz, code 10, differential run then common-mode run
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include electrodes.sp
 .include nodeset.sp
 
@@ -12,9 +13,9 @@ vg1 g1s 0 {vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
-* the figure is printed only when the operating point is the amplifier's own, as in gain.sp
+* the figure is printed only when the operating point passes op_ok (opguard.sp)
 op
-let op_ok = abs(v(xdut.x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
 ac lin 3 49 51
 meas ac ad find vm(out) at=50
 
@@ -25,7 +26,7 @@ ac lin 3 49 51
 meas ac acm find vm(out) at=50
 
 let cmrr = 20*log10(ac1.ad/acm)
-if op1.op_ok
+if op1.ok
   echo "cmrr_db = $&cmrr"
 end
 .endc

@@ -1,6 +1,7 @@
 * ingmir supply current at rest, code 10, bias current included
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include electrodes.sp
 
 vdp ep cm 0
@@ -10,9 +11,19 @@ vg1 g1s 0 dc {vdd} pwl(0 0 100u {vdd})
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
+* the figure is printed only when the averages of the settled window pass op_ok (opguard.sp)
 tran 20u 20m uic
 meas tran supply avg i(vdd) from=18m to=20m
+meas tran x_settled avg v(xdut.x) from=18m to=20m
+meas tran ref_settled avg v(vref) from=18m to=20m
+meas tran vdd_settled avg v(vdd) from=18m to=20m
+meas tran out_settled avg v(out) from=18m to=20m
+let ok = op_ok(x_settled, ref_settled, vdd_settled, out_settled)
 let idd = -supply*1e6
-echo "idd_ua = $&idd"
+if ok
+  echo "idd_ua = $&idd"
+else
+  echo "settled state off: X not at VREF or OUT outside the rails, no figure printed"
+end
 .endc
 .end

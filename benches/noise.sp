@@ -1,6 +1,7 @@
 * ingmir input-referred noise, 0.5 to 150 Hz, code 10, 1 kohm in both leads
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include nodeset.sp
 
 vdp ep cm dc 0 ac 1
@@ -20,10 +21,9 @@ xr2copy3 r2b r2c 0 ingmir_r2_segment
 xr2copy4 r2c 0 0 ingmir_r2_segment
 
 .control
-* a failed operating point falls back to a transient one with the ramps at zero, so the figure
-* is printed only when A3 holds X within 100 mV of VREF and OUT lies between the rails
+* the figure is printed only when the operating point passes op_ok (opguard.sp)
 op
-let op_ok = abs(v(xdut.x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
 let r1 = -0.1/i(vrsense)
 let r2 = -0.1/i(vr2sense)
 noise v(out,vref) vdp dec 20 0.5 150 1
@@ -36,7 +36,7 @@ let added = lead^2*(op1.r1/1000 + op1.r1^2/(4*op1.r2*1000))
 let vn = 1e6*sqrt(inoise_total^2 + added)
 let vn_sim = 1e6*inoise_total
 let vn_resistors = 1e6*sqrt(added)
-if op1.op_ok
+if op1.ok
   echo "vn_uv = $&vn"
 end
 echo "vn_simulated_uv = $&vn_sim"

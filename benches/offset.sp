@@ -1,6 +1,7 @@
 * ingmir output offset at code 10, settled after a supply ramp
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include electrodes.sp
 
 vdp ep cm 0
@@ -10,10 +11,18 @@ vg1 g1s 0 dc {vdd} pwl(0 0 100u {vdd})
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
+* the figure is printed only when the averages of the settled window pass op_ok (opguard.sp)
 tran 20u 30m uic
-meas tran out_settled avg v(out) from=28m to=30m
+meas tran x_settled avg v(xdut.x) from=28m to=30m
 meas tran ref_settled avg v(vref) from=28m to=30m
+meas tran vdd_settled avg v(vdd) from=28m to=30m
+meas tran out_settled avg v(out) from=28m to=30m
+let ok = op_ok(x_settled, ref_settled, vdd_settled, out_settled)
 let offset = abs(out_settled - ref_settled)
-echo "offset_v = $&offset"
+if ok
+  echo "offset_v = $&offset"
+else
+  echo "settled state off: X not at VREF or OUT outside the rails, no figure printed"
+end
 .endc
 .end

@@ -2,6 +2,7 @@
 * each loop is opened at a gate by a probe source, so the returned signal sees no loading change
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include electrodes.sp
 
 vdp ep cm 0
@@ -23,12 +24,10 @@ vprobe2 fb2 out2 dc 0 ac 1
 vprobe3 xg x dc 0 ac 0
 
 .control
-* a failed operating point falls back to a transient one with the ramps at zero, and a Newton
-* overshoot can settle in a false state, so each code's operating point is checked first:
-* A3 must hold X within 100 mV of VREF, with OUT between the rails
-* (the flags are kept as variables, because ngspice does not number the op plots in order)
+* each code's operating point is checked with op_ok (opguard.sp) before its figure is printed;
+* the flags are kept as variables, because ngspice does not number the op plots in order
 op
-let ok = abs(v(x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(x), v(vref), v(vdd), v(out))
 set ok28 = "$&ok"
 
 * buffers driven together
@@ -65,7 +64,7 @@ let pm_28 = 180 + phase_a3_28
 alterparam code0=1
 reset
 op
-let ok = abs(v(x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(x), v(vref), v(vdd), v(out))
 set ok34 = "$&ok"
 alter @vprobe1[acmag]=0
 alter @vprobe2[acmag]=0
@@ -82,7 +81,7 @@ alterparam code0=0
 alterparam code1=1
 reset
 op
-let ok = abs(v(x) - v(vref)) lt 0.1 and v(vref) gt 0.45*v(vdd) and v(out) gt 0 and v(out) lt v(vdd)
+let ok = op_ok(v(x), v(vref), v(vdd), v(out))
 set ok40 = "$&ok"
 alter @vprobe1[acmag]=0
 alter @vprobe2[acmag]=0
@@ -97,6 +96,8 @@ let pm_40 = 180 + phase_a3_40
 
 compose pms_buffer values $&ac1.pm_cm $&ac2.pm_dm
 compose pms_tia values $&ac3.pm_28 $&ac4.pm_34 $&ac5.pm_40
+* a measurement that failed drops out of compose, so every probe and code must be there
+let complete = length(pms_buffer) eq 2 and length(pms_tia) eq 3
 let pm_buffer = vecmin(pms_buffer)
 let pm_tia = vecmin(pms_tia)
 echo "pm_buffer_cm_deg = $&ac1.pm_cm"
@@ -104,11 +105,11 @@ echo "pm_buffer_dm_deg = $&ac2.pm_dm"
 echo "pm_tia_28_deg = $&ac3.pm_28"
 echo "pm_tia_34_deg = $&ac4.pm_34"
 echo "pm_tia_40_deg = $&ac5.pm_40"
-if $ok28 and $ok34 and $ok40
+if $ok28 and $ok34 and $ok40 and complete
   echo "pm_buffer_deg = $&pm_buffer"
   echo "pm_tia_deg = $&pm_tia"
 else
-  echo "operating point off at one code: X not at VREF, no figure printed"
+  echo "operating point off or a figure missing at one code, no figure printed"
 end
 .endc
 .end

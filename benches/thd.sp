@@ -1,6 +1,7 @@
 * ingmir thd at 5 mVpp, 40 Hz, code 10
 .include ../spice/ingmir.spice
 .include rig.sp
+.include opguard.sp
 .include electrodes.sp
 
 vdp ep cm sin(0 1.25m 40 10m)
@@ -10,10 +11,22 @@ vg1 g1s 0 dc {vdd} pwl(0 0 100u {vdd})
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
-save v(out) v(vref)
+* the data file is written only when the averages of the settled window pass op_ok (opguard.sp)
+save v(out) v(vref) v(xdut.x) v(vdd)
 tran 25u 160m 0 25u uic
+meas tran x_settled avg v(xdut.x) from=140m to=160m
+meas tran ref_settled avg v(vref) from=140m to=160m
+meas tran vdd_settled avg v(vdd) from=140m to=160m
+meas tran out_settled avg v(out) from=140m to=160m
+let ok = op_ok(x_settled, ref_settled, vdd_settled, out_settled)
+* linearize makes a new current plot, so the flag is kept as a variable
+set settled = "$&ok"
 linearize v(out) v(vref)
 let outd = v(out) - v(vref)
-wrdata thd.dat outd
+if $settled
+  wrdata thd.dat outd
+else
+  echo "settled state off: X not at VREF or OUT outside the rails, no data file written"
+end
 .endc
 .end

@@ -174,8 +174,8 @@ signoff/ingmir.toml cmrr --corner tt`` (schematic), at tt sample 11 on X = 2.66 
 -1.05 V with VREF at 0.90 V: source stepping had ended on the res_xhigh_po trap described
 above. With the rig's three separate sources, the same sample settles at X = 0.891 V and
 CMRR 95.1 dB. The trial rig was dropped. The gain, cmrr, bandwidth, noise and stability
-benches now run ``op`` first and print their figure only when A3 holds X within 100 mV of
-VREF, VREF stands above 0.45 VDD and OUT lies between the rails, so a false state leaves
+benches now run ``op`` first and print their figure only when the one guard in
+``benches/opguard.sp`` holds: A3 holds X within 100 mV of VREF, VREF stands above 0.45 VDD and OUT lies between the rails, so a false state leaves
 the row unmeasured, which fails it, instead of giving a number. The bandwidth and stability
 benches check each gain code's operating point, keep the flags as ngspice variables (the op
 plots are not numbered in order: the stability bench's second op landed in a plot named
@@ -184,3 +184,39 @@ signoff/ingmir.toml`` after this change (schematic, 2026-12-25) measured every r
 corner it names; bandwidth_min moved from 5418.4 Hz to 5420.6 Hz and the phase margins by
 less than 0.01 degrees. Each AC run now follows an explicit ``op``; that this moved the
 converged point slightly is a guess, not traced.
+
+The transient benches had no such guard. ``idd`` and ``offset`` now average X, VREF, VDD
+and OUT over their settled windows and print their figure only when the same guard holds;
+``thd`` and ``function`` write the data file for their post scripts only then, so a false
+settled state leaves those rows unmeasured too. ``signoff sim`` of all nine benches at tt
+(schematic, 2026-12-25) gave the same figures after the change. One limit stays: the AC
+benches test the ``op`` they run first, and ngspice's ``ac`` and ``noise`` compute their
+own operating point with the same options; that both land on the same point was not
+traced.
+
+A failed measurement dropped out of the worst pick
+--------------------------------------------------
+
+The bandwidth and stability benches gather their per-code figures with ``compose`` and
+take the worst with ``vecmin``. A ``meas`` that fails (no -3 dB edge, no 0 dB crossing)
+leaves its vector undefined, and ``compose`` silently left it out, so the benches printed a
+worst figure over the codes that were measured. The stand-in tests in
+``tests/test_bench_measures.py`` found it: with the loop gain at code 01 held below 0 dB the
+stability bench still printed an A3 margin. Both benches now count the figures gathered
+(three bandwidths; two buffer and three A3 margins) and print no worst figure unless every
+one is there. ``signoff sim signoff/ingmir.toml bandwidth --corner tt`` and ``stability
+--corner tt`` (schematic, 2026-12-25) gave bw_min 6212.2 Hz and margins of 83.06 and
+87.36 degrees, as before.
+
+Attempts on cmrr_typical_stretch
+--------------------------------
+
+The stretch row asks for 90 dB of CMRR at 50 Hz in every tt mismatch sample. It is printed
+and does not gate; it stands on the pending list.
+
+Attempt 1 (the first cut as built, 2026-12-25): ``signoff run signoff/ingmir.toml`` in CI
+(schematic) gave 83.3 dB at tt sample 9; 8 of the 20 tt samples are below 90 dB and their
+median is 91.8 dB. Nothing in the first cut was aimed at this row. Its CMRR is set by the
+mismatch of the two copy ratios (CM1 against CM2 through the turn-round mirror), and
+closing it with larger or trimmed copies is the next issue's work. Attempts 2 and 3 are
+not made yet.

@@ -17,7 +17,7 @@ XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for about 100 kHz gain-b
 * class-a output
 XMP3 dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ; driver for Iq plus signal current
 XMP6 OUT VCASP dd VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; cascode gives the driver the copy's drain voltage
-XMN4 sk VCASN sm VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; sink of Iq = 0.5 uA in strong inversion on the VCASN line, low gm for low noise
+XMN4 sk VCASN sm VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; sink of Iq = 0.5 uA: the 5/40 stack is five times the 0.5/20 VCASN unit at 100 nA, strong inversion keeps its gm and noise low
 XMN8 sm VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; lower half of the XMN4 stack, 200 um2 per sink
 XMN7 OUT VCASN sk VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ; lvt cascode leaves 0.35 V across the sink, holds Iq against the common mode at OUT
 * supply-current copy

@@ -2,7 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-POST = Path(__file__).resolve().parents[1] / "benches" / "post"
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "post"
 
 
 def write_wrdata(path, time, *vectors):
