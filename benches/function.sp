@@ -15,14 +15,32 @@ vg1 g1s 0 pwl(0 0 160m 0 160.0001m {vdd})
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
-* the data file is written only when the averages of the settled window pass op_ok (opguard.sp)
+* the data file is written only when the averages over each code's window (the windows the
+* post script reads, set in signoff/ingmir.toml) pass op_ok (opguard.sp): a false state at one
+* code that a later code leaves would otherwise go unseen
 save v(out) v(vref) v(inp) v(inn) v(xdut.x) v(vdd)
 tran 25u 320m 0 25u uic
-meas tran x_settled avg v(xdut.x) from=300m to=320m
-meas tran ref_settled avg v(vref) from=300m to=320m
-meas tran vdd_settled avg v(vdd) from=300m to=320m
-meas tran out_settled avg v(out) from=300m to=320m
-let ok = op_ok(x_settled, ref_settled, vdd_settled, out_settled)
+meas tran x00 avg v(xdut.x) from=30m to=80m
+meas tran ref00 avg v(vref) from=30m to=80m
+meas tran vdd00 avg v(vdd) from=30m to=80m
+meas tran out00 avg v(out) from=30m to=80m
+meas tran x01 avg v(xdut.x) from=110m to=160m
+meas tran ref01 avg v(vref) from=110m to=160m
+meas tran vdd01 avg v(vdd) from=110m to=160m
+meas tran out01 avg v(out) from=110m to=160m
+meas tran x10 avg v(xdut.x) from=190m to=240m
+meas tran ref10 avg v(vref) from=190m to=240m
+meas tran vdd10 avg v(vdd) from=190m to=240m
+meas tran out10 avg v(out) from=190m to=240m
+meas tran x11 avg v(xdut.x) from=270m to=320m
+meas tran ref11 avg v(vref) from=270m to=320m
+meas tran vdd11 avg v(vdd) from=270m to=320m
+meas tran out11 avg v(out) from=270m to=320m
+let ok00 = op_ok(x00, ref00, vdd00, out00)
+let ok01 = op_ok(x01, ref01, vdd01, out01)
+let ok10 = op_ok(x10, ref10, vdd10, out10)
+let ok11 = op_ok(x11, ref11, vdd11, out11)
+let ok = ok00 and ok01 and ok10 and ok11
 * linearize makes a new current plot, so the flag is kept as a variable
 set settled = "$&ok"
 linearize v(out) v(vref) v(inp) v(inn)
@@ -31,7 +49,7 @@ let vout = v(out) - v(vref)
 if $settled
   wrdata function.dat vin vout
 else
-  echo "settled state off: X not at VREF or OUT outside the rails, no data file written"
+  echo "settled state off at one code: X not at VREF or OUT outside the rails, no data file written"
 end
 .endc
 .end

@@ -188,7 +188,12 @@ converged point slightly is a guess, not traced.
 The transient benches had no such guard. ``idd`` and ``offset`` now average X, VREF, VDD
 and OUT over their settled windows and print their figure only when the same guard holds;
 ``thd`` and ``function`` write the data file for their post scripts only then, so a false
-settled state leaves those rows unmeasured too. ``signoff sim`` of all nine benches at tt
+settled state leaves those rows unmeasured too. ``function`` first checked only its last
+window (code 11), so a false state at an earlier code that the circuit left again would have
+gone unseen; it now checks the average of each code's window, and a stand-in test with X
+off VREF before 100 ms only shows that no data file is written. ``signoff sim
+signoff/ingmir.toml function --corner tt`` (schematic, 2026-12-25) then gave the same
+gain error, 0.0795 dB, with X within 1.9 mV of VREF in all four windows. ``signoff sim`` of all nine benches at tt
 (schematic, 2026-12-25) gave the same figures after the change. One limit stays: the AC
 benches test the ``op`` they run first, and ngspice's ``ac`` and ``noise`` compute their
 own operating point with the same options; that both land on the same point was not

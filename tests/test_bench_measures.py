@@ -13,7 +13,7 @@ from postrun import ROOT
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-CLOSED = dict(f28=5e3, f34=2e3, f40=10e3, xoff=0, outoff=0, idd=0)
+CLOSED = dict(f28=5e3, f34=2e3, f40=10e3, xoff=0, xearly=0, outoff=0, idd=0)
 RIG_BIAS_UA = 0.1  # the rig's IBIAS source is fed from VDD
 OPEN = dict(a0=1000, f1=100, fcm2=80e3, fdm2=300e3, f28=60e3, f34=150e3, f40=400e3,
             g28=1, g34=1, g40=1, outoff=0)
@@ -153,6 +153,11 @@ def test_transient_data_file_only_from_a_settled_state(tmp_path, bench):
     closed(bench, off, xoff=0.2)
     assert (settled / f"{bench}.dat").exists()
     assert not (off / f"{bench}.dat").exists()
+
+
+def test_function_data_file_not_written_after_a_false_state_at_code_00(tmp_path):
+    closed("function", tmp_path, xearly=0.2)
+    assert not (tmp_path / "function.dat").exists()
 
 
 def test_gain_reports_the_flat_gain_in_db(tmp_path):

@@ -5,6 +5,7 @@
 * Parameters set by the test deck:
 *   f28, f34, f40  output pole at codes 00, 01 and 10 (Hz)
 *   xoff           X - VREF at the operating point (V); above 0.1 V the guard must refuse
+*   xearly         added to xoff before 100 ms only, a false state that the circuit leaves (V)
 *   outoff         OUT - VREF with no input (V)
 *   idd            current drawn from VDD by the stand-in (A)
 .include stand_in_taps.spice
@@ -16,7 +17,7 @@ iload VDD VSS {idd}
 xtop VREF stand_in_a3_holder
 rpd0 G0 VSS 1Meg
 rpd1 G1 VSS 1Meg
-vx x VREF {xoff}
+vx x VREF pwl(0 {xoff+xearly} 100m {xoff+xearly} 100.0001m {xoff})
 rbuf1 out1 INP 1k
 rbuf2 out2 INN 1k
 * flat gain, its current returned to VSS so that VREF stays still
