@@ -5,10 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ingmir_buffer ingmir_r1 ingmir_bias ingmir_a3_ota ingmir_r2_segment ingmir_tgate
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CELLS := build/spice/ingmir_core.spice build/spice/ingmir_a3.spice build/spice/ingmir_bias.spice
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics check-schematics pytest signoff test clean
+.PHONY: all netlists schematics check-schematics pytest signoff test clean layout layout-png
 
-all: netlists
+all: netlists layout
 	signoff sim signoff/ingmir.toml function --corner tt
 
 netlists: $(CELLS)
@@ -40,13 +41,28 @@ build/spice/ingmir_bias.spice: build/xschem/ingmir_bias.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
+layout: build/layout/ingmir_core.gds
+
+# magic exits 0 when the script fails, so an old GDS must not survive a failed run
+build/layout/ingmir_core.gds: layout/ingmir_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/ingmir_core.tcl < /dev/null
+	@test -s $@
+
+layout-png: build/layout/ingmir_core.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/ingmir_core_layout.png
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+# the drawn core is signed off on its own first, then simulated extracted in the whole amplifier
+signoff: netlists layout
+	signoff run signoff/ingmir_core.toml
 	signoff run signoff/ingmir.toml
 
-test: check-schematics netlists pytest signoff
+test: check-schematics netlists layout pytest signoff
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 * ingmir -3 dB bandwidth at codes 00, 01 and 10
 .include ../spice/ingmir.spice
 .include rig.sp
+.include steady.sp
 .include opguard.sp
 .include electrodes.sp
-.include nodeset.sp
 
 vdp ep cm dc 0 ac 0.5
 vdn en cm dc 0 ac -0.5
@@ -14,20 +14,42 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
 * each code's operating point is checked with op_ok (opguard.sp) before its figure is printed;
-* the flags are kept as variables, because ngspice does not number the op plots in order
-op
-let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
-set ok28 = "$&ok"
+* the flags are kept as variables, because ngspice does not number the op plots in order.
+* The operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
+* again by source stepping, then both ways with steps four times shorter, and the ac analyses that
+* follow repeat the method that held.
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+set ok28 = $settled
 ac dec 20 10 1meg
 meas ac flat28 find vdb(out) at=10
 let edge28 = flat28 - 3
 meas ac bw28 when vdb(out)=edge28 fall=1
 
 alterparam code0=1
-reset
-op
-let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
-set ok34 = "$&ok"
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+set ok34 = $settled
 ac dec 20 10 1meg
 meas ac flat34 find vdb(out) at=10
 let edge34 = flat34 - 3
@@ -35,10 +57,19 @@ meas ac bw34 when vdb(out)=edge34 fall=1
 
 alterparam code0=0
 alterparam code1=1
-reset
-op
-let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
-set ok40 = "$&ok"
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+set ok40 = $settled
 ac dec 20 10 1meg
 meas ac flat40 find vdb(out) at=10
 let edge40 = flat40 - 3

@@ -1,9 +1,12 @@
 * ingmir cmrr at 50 Hz, code 10, differential run then common-mode run
 .include ../spice/ingmir.spice
+* the blocks that stay schematic, for the drawn core's own configuration (signoff drops a listed cell's copy)
+.include ../build/spice/ingmir_a3.spice
+.include ../build/spice/ingmir_bias.spice
 .include rig.sp
+.include steady.sp
 .include opguard.sp
 .include electrodes.sp
-.include nodeset.sp
 
 vcmac cmx cm dc 0 ac 0
 vdp ep cmx dc 0 ac 0.5
@@ -14,10 +17,24 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
 * the figure is printed only when the operating point passes op_ok (opguard.sp)
-op
-let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
+* the operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
+* again by source stepping, then both ways with steps four times shorter, and the ac analyses that
+* follow repeat the method that held
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
 ac lin 3 49 51
 meas ac ad find vm(out) at=50
+set differential = "$&ad"
 
 alter @vdp[acmag]=0
 alter @vdn[acmag]=0
@@ -25,8 +42,8 @@ alter @vcmac[acmag]=1
 ac lin 3 49 51
 meas ac acm find vm(out) at=50
 
-let cmrr = 20*log10(ac1.ad/acm)
-if op1.ok
+let cmrr = 20*log10($differential/acm)
+if $settled
   echo "cmrr_db = $&cmrr"
 end
 .endc

@@ -1,9 +1,9 @@
 * ingmir gain at 50 Hz, code 10
 .include ../spice/ingmir.spice
 .include rig.sp
+.include steady.sp
 .include opguard.sp
 .include electrodes.sp
-.include nodeset.sp
 
 vdp ep cm dc 0 ac 0.5
 vdn en cm dc 0 ac -0.5
@@ -13,11 +13,24 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
 * the figure is printed only when the operating point passes op_ok (opguard.sp)
-op
-let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out))
+* the operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
+* again by source stepping, then both ways with steps four times shorter, and the ac analyses that
+* follow repeat the method that held
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
 ac lin 3 49 51
 meas ac gain find vdb(out) at=50
-if op1.ok
+if $settled
   echo "gain_db = $&gain"
 end
 .endc

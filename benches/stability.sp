@@ -2,6 +2,7 @@
 * each loop is opened at a gate by a probe source, so the returned signal sees no loading change
 .include ../spice/ingmir.spice
 .include rig.sp
+.include steady.sp
 .include opguard.sp
 .include electrodes.sp
 
@@ -12,12 +13,6 @@ vg0 g0s 0 {code0*vdd}
 vg1 g1s 0 {code1*vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out out1 fb1 out2 fb2 x xg ingmir_open
 
-* operating-point guesses, as in nodeset.sp for the closed amplifier
-* each probe gets a guess on its amplifier side only: with guesses on both sides, source stepping
-* failed at code 10 at ss_cold_cmlow and ngspice fell back to a transient op that left VREF at 0 V
-.nodeset v(out)={vdd/2} v(x)={vdd/2} v(out1)={vcm} v(out2)={vcm}
-.nodeset v(xdut.xa3.tap1)={vdd/2} v(xdut.xa3.tap2)={vdd/2} v(xdut.xa3.tap3)={vdd/2} v(xdut.xa3.tap4)={vdd/2}
-
 * loop probes
 vprobe1 fb1 out1 dc 0 ac 1
 vprobe2 fb2 out2 dc 0 ac 1
@@ -25,10 +20,23 @@ vprobe3 xg x dc 0 ac 0
 
 .control
 * each code's operating point is checked with op_ok (opguard.sp) before its figure is printed;
-* the flags are kept as variables, because ngspice does not number the op plots in order
-op
-let ok = op_ok(v(x), v(vref), v(vdd), v(out))
-set ok28 = "$&ok"
+* the flags are kept as variables, because ngspice does not number the op plots in order.
+* The operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
+* again by source stepping, then both ways with steps four times shorter, and the ac analyses that
+* follow repeat the method that held.
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+set ok28 = $settled
 
 * buffers driven together
 ac dec 20 10 100meg
@@ -62,10 +70,19 @@ meas ac phase_a3_28 find loop_deg at=ugf_a3_28
 let pm_28 = 180 + phase_a3_28
 
 alterparam code0=1
-reset
-op
-let ok = op_ok(v(x), v(vref), v(vdd), v(out))
-set ok34 = "$&ok"
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+set ok34 = $settled
 alter @vprobe1[acmag]=0
 alter @vprobe2[acmag]=0
 alter @vprobe3[acmag]=1
@@ -79,10 +96,19 @@ let pm_34 = 180 + phase_a3_34
 
 alterparam code0=0
 alterparam code1=1
-reset
-op
-let ok = op_ok(v(x), v(vref), v(vdd), v(out))
-set ok40 = "$&ok"
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+set ok40 = $settled
 alter @vprobe1[acmag]=0
 alter @vprobe2[acmag]=0
 alter @vprobe3[acmag]=1

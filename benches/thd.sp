@@ -1,6 +1,7 @@
 * ingmir thd at 5 mVpp, 40 Hz, code 10
 .include ../spice/ingmir.spice
 .include rig.sp
+.include ramp.sp
 .include opguard.sp
 .include electrodes.sp
 
@@ -12,15 +13,22 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
 * the data file is written only when the averages of the settled window pass op_ok (opguard.sp)
-save v(out) v(vref) v(xdut.x) v(vdd)
-tran 25u 160m 0 25u uic
-meas tran x_settled avg v(xdut.x) from=140m to=160m
-meas tran ref_settled avg v(vref) from=140m to=160m
-meas tran vdd_settled avg v(vdd) from=140m to=160m
-meas tran out_settled avg v(out) from=140m to=160m
-let ok = op_ok(x_settled, ref_settled, vdd_settled, out_settled)
-* linearize makes a new current plot, so the flag is kept as a variable
-set settled = "$&ok"
+save v(out) v(vref) v(xdut.x) v(vdd) i(vdd)
+* a run that ends off the guard is run once more with steps ten times shorter: the kit's
+* res_xhigh_po trap (design notes) depends on the time step, a state of the circuit does not
+set settled = 0
+foreach maxstep 25u 2.5u
+  if $settled eq 0
+    tran 25u 160m 0 $maxstep uic
+    meas tran x_settled avg v(xdut.x) from=140m to=160m
+    meas tran drawn avg i(vdd) from=140m to=160m
+    meas tran ref_settled avg v(vref) from=140m to=160m
+    meas tran vdd_settled avg v(vdd) from=140m to=160m
+    meas tran out_settled avg v(out) from=140m to=160m
+    let ok = op_ok(x_settled, ref_settled, vdd_settled, out_settled) and op_live(-drawn)
+    set settled = "$&ok"
+  end
+end
 linearize v(out) v(vref)
 let outd = v(out) - v(vref)
 if $settled

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix.
-Figures are schematic figures from ngspice runs at the corner named.
+Each entry is a failure met while the design was built, with its cause and its fix. Figures
+are schematic figures from ngspice runs at the corner named, unless an entry says that they
+come from the extracted core.
 
 Bias units that do not scale with fingers
 -----------------------------------------
@@ -213,15 +214,334 @@ one is there. ``signoff sim signoff/ingmir.toml bandwidth --corner tt`` and ``st
 --corner tt`` (schematic, 2026-12-25) gave bw_min 6212.2 Hz and margins of 83.06 and
 87.36 degrees, as before.
 
+CMRR led by each buffer's own rejection
+---------------------------------------
+
+In the first cut the worst CMRR sample was the same seed at every corner, and at ss and
+0 C it lost 6.1 dB when the common mode fell from 1.0 to 0.8 V (sample 9: 85.46 dB at
+ss_cold_cmhigh, 79.37 dB at ss_cold_cmlow). The contributions of the device groups were
+measured on that sample with ``analysis/cmrr_contributions.py``. It reruns one sample's deck
+from ``signoff sim signoff/ingmir.toml cmrr --corner CORNER --samples 20`` with the mismatch
+of every device outside one group shrunk a million times. The kit draws each device's
+threshold mismatch as AGAUSS(0,1,1)/sqrt(l·w·mult) and mult scales nothing else in its
+device subcircuits, so mult = 1e12 silences a device while every other draw keeps its value.
+The figure of a group is the CMRR with that group's mismatch alone, and its share is its
+common-mode gain over that of the whole sample. Shares add as phasors, not as numbers.
+"No device" is the term at no mismatch, set by the unbalanced electrode and the input
+capacitance.
+
+.. list-table:: First cut, sample 9 (schematic)
+   :header-rows: 1
+
+   * - Mismatch in
+     - ss_cold_cmhigh (dB)
+     - share
+     - ss_cold_cmlow (dB)
+     - share
+   * - every device
+     - 85.46
+     - 1.000
+     - 79.37
+     - 1.000
+   * - no device
+     - 98.08
+     - 0.241
+     - 97.49
+     - 0.128
+   * - input pairs, lower devices
+     - 96.57
+     - 0.286
+     - 95.49
+     - 0.161
+   * - input pairs, upper devices
+     - 95.55
+     - 0.322
+     - 94.47
+     - 0.181
+   * - loads, lower devices
+     - 84.40
+     - 1.163
+     - 78.47
+     - 1.143
+   * - loads, upper devices
+     - 98.55
+     - 0.228
+     - 97.75
+     - 0.124
+   * - tails
+     - 95.51
+     - 0.324
+     - 95.02
+     - 0.170
+   * - drivers and copies
+     - 97.92
+     - 0.242
+     - 97.30
+     - 0.129
+   * - sinks
+     - 97.98
+     - 0.244
+     - 97.38
+     - 0.130
+   * - Miller capacitors and nulling resistors
+     - 98.11
+     - 0.240
+     - 97.52
+     - 0.127
+   * - turn-round mirror
+     - 98.08
+     - 0.241
+     - 97.49
+     - 0.128
+
+The threshold mismatch of the long lower devices of the mirror loads (pfet_01v8_lvt, W = 8 um,
+L = 20 um) set the figure alone, and nothing else came within 10 dB of it. The input pair's
+bulk sat on VSS, so its slope factor, and with it the pair's gm/I, moved with the common
+mode. The load mismatch turns a change of gm/I or of tail current into an input-referred
+error inside each buffer, and A1 and A2 make independent errors.
+
+Two changes that did not help enough were tried on the first cut and dropped:
+
+* A tail of W = 9.5 um, L = 20 um in place of W = 3.8 um, L = 8 um gave 80.8 dB at
+  ss_cold_cmlow (20 samples), against 80.9 dB for the load change below alone.
+* The lower load devices as two stacked W = 16 um, L = 20 um devices (four times the area
+  at the same W/L) gave 80.9 dB at ss_cold_cmlow, 85.9 dB at ss_cold_cmhigh and 84.1 dB at tt.
+
+Fix: the input pair of each buffer sits in a deep n-well, and its p-well, the body of all
+four devices, is tied to that buffer's tail. The body effect is gone, so gm/I no longer
+follows the common mode, and the follower bootstraps the gate-to-body capacitance, which
+raises the term at no mismatch from about 98 dB to about 120 dB. The loads are unchanged.
+On the final schematic the same method gives:
+
+.. list-table:: Final schematic, worst samples of ``signoff sim signoff/ingmir.toml cmrr``
+   :header-rows: 1
+
+   * - Mismatch in
+     - ss_cold_cmhigh s1 (dB)
+     - share
+     - ss_cold_cmlow s10 (dB)
+     - share
+     - tt s10 (dB)
+     - share
+   * - every device
+     - 91.71
+     - 1.000
+     - 87.28
+     - 1.000
+     - 92.02
+     - 1.000
+   * - no device
+     - 124.02
+     - 0.024
+     - 117.56
+     - 0.031
+     - 127.62
+     - 0.017
+   * - input pairs, lower devices
+     - 100.18
+     - 0.377
+     - 100.09
+     - 0.230
+     - 102.57
+     - 0.298
+   * - input pairs, upper devices
+     - 97.41
+     - 0.519
+     - 124.79
+     - 0.013
+     - 123.78
+     - 0.026
+   * - loads, lower devices
+     - 126.74
+     - 0.018
+     - 89.72
+     - 0.757
+     - 95.46
+     - 0.675
+   * - loads, upper devices
+     - 108.20
+     - 0.150
+     - 112.50
+     - 0.055
+     - 120.66
+     - 0.037
+   * - tails
+     - 104.73
+     - 0.224
+     - 116.66
+     - 0.034
+     - 117.78
+     - 0.052
+   * - drivers and copies
+     - 125.65
+     - 0.020
+     - 120.21
+     - 0.023
+     - 120.95
+     - 0.036
+   * - sinks
+     - 120.09
+     - 0.038
+     - 119.11
+     - 0.026
+     - 127.39
+     - 0.017
+   * - Miller capacitors and nulling resistors
+     - 123.95
+     - 0.024
+     - 124.67
+     - 0.014
+     - 130.83
+     - 0.012
+   * - turn-round mirror
+     - 124.98
+     - 0.022
+     - 128.87
+     - 0.008
+     - 131.11
+     - 0.011
+
+The worst sample at ss_cold_cmlow is still led by the lower load devices, and it still loses
+4.9 dB between the two common modes (sample 10: 92.23 dB at 1.0 V, 87.28 dB at 0.8 V).
+Sample 1, led by the input pairs and the tails, loses nothing (91.71 and 91.77 dB). The
+worst samples of 20 on the schematic went from 79.37 to 87.28 dB (ss_cold_cmlow), 85.16 to
+91.71 dB (ss_cold_cmhigh) and 83.30 to 92.02 dB (tt), with noise_input 4.48 uVrms at tt and
+the supply current 5.25 uA at tt.
+
 Attempts on cmrr_typical_stretch
 --------------------------------
 
 The stretch row asks for 90 dB of CMRR at 50 Hz in every tt mismatch sample. It is printed
-and does not gate; it stands on the pending list.
+and does not gate.
 
-Attempt 1 (the first cut as built, 2026-12-25): ``signoff run signoff/ingmir.toml`` in CI
-(schematic) gave 83.3 dB at tt sample 9; 8 of the 20 tt samples are below 90 dB and their
-median is 91.8 dB. Nothing in the first cut was aimed at this row. Its CMRR is set by the
-mismatch of the two copy ratios (CM1 against CM2 through the turn-round mirror), and
-closing it with larger or trimmed copies is the next issue's work. Attempts 2 and 3 are
-not made yet.
+* Attempt 1, the first cut: 83.3 dB at tt sample 9 in the CI run of ``signoff run
+  signoff/ingmir.toml`` (schematic), 8 of 20 samples below 90 dB, median 91.8 dB.
+* Attempt 2, the lower load devices stacked at four times the area: 84.1 dB at tt (20
+  samples, ``signoff sim``, schematic). Not kept.
+* Attempt 3, the input pairs in deep n-wells with their bodies on the tails: 92.0 dB at tt
+  on the schematic (20 samples, ``signoff sim``). Kept. The figure on the extracted core is
+  in the README.
+
+Buffer margin with the Miller capacitor's bottom plate on the output
+--------------------------------------------------------------------
+
+The Miller capacitor was written ``nz OUT``. The first terminal of a MIM is its top plate,
+so the metal-3 bottom plate would have loaded the buffer output, the second pole of the
+common-mode loop. The capacitor is now six units written ``OUT nz``, and until the core was
+drawn 0.15 pF stood on OUT1 and OUT2 at the top level. With that load and the first cut's
+210 kohm nulling resistor, ``signoff sim signoff/ingmir.toml stability`` (schematic) gave a
+common-mode margin of 60.6 degrees at ff_hot (ugf 68 kHz) and 81.8 degrees at tt. The
+nulling resistor is now about 280 kohm, which puts the left-half-plane zero lower. The same
+bench then gave 74.8 degrees at ff_hot and 100 to 126 degrees at the other corners, with
+the differential loop at 89 to 96 degrees. The large margins at the slow corners come from
+the zero sitting below the crossover, which rises to 140 kHz at ss_cold_cmhigh.
+
+A second operating point in the ac benches
+------------------------------------------
+
+With the input pairs moved into deep n-wells, ``signoff sim signoff/ingmir.toml cmrr``
+(schematic) printed -4.8 dB at ss_hot sample 12 and 20.4 dB at ff_hot sample 14. The
+bench's own ``op`` had passed the guard, but ngspice's ``ac`` found its operating point
+again, starting from the state that the first one left, and source stepping from there ended
+with OUT1 at -0.99 V and the buffers dead (differential gain 4e-7). A ``reset`` before
+each analysis made the second point equal to the first, and both samples read 91 dB.
+
+That was not the whole cause. In tt sample 17 the first operating point itself was false:
+X, VREF and OUT were in range, so the guard passed it, but OUT1 and OUT2 stood at 3.11 V,
+R1's midpoint at -2.7e9 V and 8 mA flowed back into VDD. This is the res_xhigh_po trap of
+the entries above. Nodesets did not move source stepping off it. ``srcsteps=40`` mended that sample, but with
+``srcsteps=100`` 20 of the 80 samples at the four other corners failed the guard.
+
+Fix: the ac and noise benches drive the supply, the reference and the common mode from
+plain dc sources (``benches/steady.sp``) and find their operating point by ngspice's
+transient method, ``optran 0 0 0 2u 3m 1m``: a 1 ms ramp of every source and 3 ms in all.
+Every analysis of a run then starts from the same point. With 5 us steps the ramp still fell
+on the trap at ss_hot code 00 (OUT at 2.76 V). The guard gained a second test, ``op_live``:
+the circuit must draw between 0 and 20 uA from VDD, because every trap state seen either
+returned milliamperes to the supply or drew 34 uA. An operating point that fails the guard
+is sought again by source stepping and then both ways with 0.5 us steps, and the analyses
+that follow repeat the method that held. The transient benches run again once with steps
+ten times shorter when their settled window fails the guard. A real state of the circuit
+does not depend on the step or the method, so a latch-up would still fail every attempt.
+
+A node between resistor units on the trap
+-----------------------------------------
+
+Three of the false states above sat on a node that only resistor bodies hold: R1's midpoint
+between its two units (tt sample 17 at -2.7e9 V, an offset run at ss_hot sample 4 at 97 V
+with OUT1 at 5.4 V and OUT2 at -2.6 V, and ss_hot sample 6 at 2.4e9 V), and tap 3 of the R2
+string, which no switch uses (ss_hot sample 18 at 1.2e9 V). The first cut of the layout also
+drew each nulling resistor as four units in series, which would have added three such
+nodes on the floating nz side. Fix: R1 is one res_xhigh_po_1p41 of 28.6 um, the width and
+twice the length of an R2 unit, so it matches the string in sheet and width and differs
+from two units only by one pair of heads (about 0.3 % of R1). Each nulling resistor is one
+res_xhigh_po_0p69 of 88.9 um (about 280 kohm), drawn straight. The R2 string keeps its
+units; its inner nodes are covered by the guard and the retries of the entry above.
+
+Input pairs in two deep n-well islands
+--------------------------------------
+
+The body of each buffer's input pair is that buffer's tail, so the two pairs cannot share
+one p-well, and the drawn core cannot interleave A1's pair with A2's in one array. Each pair
+is a deep n-well island with an n-well ring on VDD, and the two islands are mirror images.
+Inside an island the halves of the lower and the upper devices are common-centroid
+(XMN5A XMN6A XMN6B XMN5B, dummies at both ends). The extraction puts 0.49 pF from each tail
+to VDD (the p-well to deep n-well junction) and 0.44 pF from OUT to nz per buffer beside the
+six MIM units (metal over the array). Both are equal in A1 and A2.
+
+Crossings outside the locked corners
+------------------------------------
+
+The specification's ranges allow crossings that the five corners do not hold. A scratch
+configuration outside the repository tree's committed files (build/crossings.toml, the
+benches and netlists of signoff/ingmir.toml with the extracted core) was run once with
+``signoff sim build/crossings.toml gain bandwidth stability noise idd thd cmrr offset`` on
+2026-12-25, and cmrr and offset again with 20 samples at the two corners that the first
+command left at one sample. Every row met its limit:
+
+.. list-table:: Crossings (extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 70 C, low passives, 1.0 V
+     - ss, 1.62 V, 0 C, low passives, 0.8 V
+     - ff, 1.98 V, 70 C, high passives, 1.0 V
+   * - CMRR, worst of 20 (dB)
+     - 92.83
+     - 87.14
+     - 92.82
+   * - gain at 40 dB (dB)
+     - 39.91
+     - 39.98
+     - 39.93
+   * - offset, worst of 20 (V)
+     - 0.163
+     - 0.193
+     - 0.184
+   * - lowest bandwidth (Hz)
+     - 5008
+     - 7562
+     - 4339
+   * - noise, 0.5 to 150 Hz (uVrms)
+     - 4.77
+     - 4.26
+     - 4.83
+   * - THD at 40 Hz (%)
+     - 0.056
+     - 0.0025
+     - 0.061
+   * - buffer margin (deg)
+     - 74.9
+     - 91.2
+     - 91.4
+   * - A3 margin (deg)
+     - 85.9
+     - 86.7
+     - 87.2
+   * - supply current (uA)
+     - 4.74
+     - 5.73
+     - 4.79
+
+The supply current is printed at each crossing although its row names only tt. No block
+stopped working, so no case was added as a row.

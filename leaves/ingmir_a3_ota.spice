@@ -2,16 +2,16 @@
 * degenerated input pair
 XMN1 n1 VREF s1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ; lvt keeps the tail in saturation at VREF = 0.81 V
 XMN2 n2 XG s2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ; matches XMN1
-XR1 s1 tail VSS sky130_fd_pr__res_xhigh_po W=1 L=500 ; 1 Mohm cuts the pair to about 0.7 uS
-XR2 s2 tail VSS sky130_fd_pr__res_xhigh_po W=1 L=500 ; matches XR1
+XR1 s1 tail VSS sky130_fd_pr__res_xhigh_po_1p41 L=717.2 ; 1 Mohm cuts the pair to about 0.7 uS
+XR2 s2 tail VSS sky130_fd_pr__res_xhigh_po_1p41 L=717.2 ; matches XR1
 * mirror load
 XMP1 n1 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10 nf=1 ; long for first-stage gain
 XMP2 n2 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10 nf=1 ; matches XMP1
 * tail
 XMN3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.7 L=8 nf=1 ; 0.2 uA from the 100 nA unit
 * miller compensation
-XR3 n1 nz VSS sky130_fd_pr__res_xhigh_po W=1 L=20 ; about 1/gm of the driver
-XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for a crossover near 10 kHz
+XR3 n1 nz VSS sky130_fd_pr__res_xhigh_po_1p41 L=28.7 ; about 1/gm of the driver
+XC1 OUT nz sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for a crossover near 10 kHz
 * class-a output
 XMP3 OUT n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ; weak inversion so OUT reaches 1.31 V at 1.62 V
 XMN4 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=9.6 L=8 nf=1 ; 1.4 uA for 1 Mohm and the R2 string at full swing

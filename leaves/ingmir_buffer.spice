@@ -1,9 +1,13 @@
 .subckt ingmir_buffer VDD VSS INP FB OUT COPY VBN VCASP VCASN
-* input pair, self-cascoded
-XMN5 s1 INP tail VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; 500 um2 sets gm, offset and flicker noise
-XMN1 n1 INP s1 VSS sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 ; wide upper device acts as a cascode, first-stage gain for the loop into R1
-XMN6 s2 FB tail VSS sky130_fd_pr__nfet_01v8 W=25 L=20 nf=5 ; matches XMN5
-XMN2 n2 FB s2 VSS sky130_fd_pr__nfet_01v8 W=50 L=4 nf=5 ; matches XMN1
+* input pair, self-cascoded, in a deep n-well with its p-well on the tail
+XMN5A s1 INP tail tail sky130_fd_pr__nfet_01v8 W=12.5 L=20 nf=2 ; half of 500 um2 for gm, offset and flicker noise, body on the tail so gm/I does not move with the common mode
+XMN5B s1 INP tail tail sky130_fd_pr__nfet_01v8 W=12.5 L=20 nf=2 ; other half, common-centroid with XMN6A and XMN6B
+XMN6A s2 FB tail tail sky130_fd_pr__nfet_01v8 W=12.5 L=20 nf=2 ; matches XMN5A
+XMN6B s2 FB tail tail sky130_fd_pr__nfet_01v8 W=12.5 L=20 nf=2 ; matches XMN5B
+XMN1A n1 INP s1 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; wide upper device acts as a cascode, first-stage gain for the loop into R1
+XMN1B n1 INP s1 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; other half above XMN5B
+XMN2A n2 FB s2 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; matches XMN1A
+XMN2B n2 FB s2 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; matches XMN1B
 * mirror load, self-cascoded
 XMP7 p1 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; long so its flicker noise and gm stay low
 XMP1 n1 n2 p1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ; wide upper device costs little headroom
@@ -11,16 +15,25 @@ XMP8 p2 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; matches XMP7
 XMP2 n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ; matches XMP1
 * tail
 XMN3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=8 nf=1 ; 0.5 uA from the 100 nA unit, width set by simulation because narrow devices do not scale
-* miller compensation
-XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po W=1 L=100 ; about 210 kohm, above 1/gm of the driver so the zero lands in the left half plane near the second pole
-XC1 nz OUT sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for about 100 kHz gain-bandwidth
+* miller compensation, bottom plates on the nulling node
+XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=88.9 ; about 280 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop with 0.15 pF on OUT
+XC1A OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; one of six units, 10 pF for about 100 kHz gain-bandwidth
+XC1B OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1C OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1D OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1E OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1F OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 * class-a output
-XMP3 dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ; driver for Iq plus signal current
-XMP6 OUT VCASP dd VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; cascode gives the driver the copy's drain voltage
+XMP3A dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; half of the driver for Iq plus signal current, split for the common-centroid row with the copy
+XMP3B dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; other half
+XMP6A OUT VCASP dd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; cascode gives the driver the copy's drain voltage
+XMP6B OUT VCASP dd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; other half
 XMN4 sk VCASN sm VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; sink of Iq = 0.5 uA: the 5/40 stack is five times the 0.5/20 VCASN unit at 100 nA, strong inversion keeps its gm and noise low
 XMN8 sm VCASN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=1 ; lower half of the XMN4 stack, 200 um2 per sink
 XMN7 OUT VCASN sk VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ; lvt cascode leaves 0.35 V across the sink, holds Iq against the common mode at OUT
 * supply-current copy
-XMP4 cd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ; equal to the driver so k = 1
-XMP5 COPY VCASP cd VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ; cascode, wide so the copy keeps its drain voltage
+XMP4A cd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; equal to the driver half so k = 1
+XMP4B cd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ; other half
+XMP5A COPY VCASP cd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; cascode, keeps the copy's drain voltage equal to the driver's
+XMP5B COPY VCASP cd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ; other half
 .ends

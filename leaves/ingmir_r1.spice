@@ -1,5 +1,4 @@
 .subckt ingmir_r1 A B VSS
-* two units of the R2 string
-XR1 A m VSS sky130_fd_pr__res_xhigh_po W=1 L=10 ; 20 kohm unit, shared with the R2 segments for ratio matching
-XR2 m B VSS sky130_fd_pr__res_xhigh_po W=1 L=10 ; second unit, 40 kohm in all
+* one resistor of two r2 unit lengths
+XR1 A B VSS sky130_fd_pr__res_xhigh_po_1p41 L=28.6 ; 42 kohm, the width and twice the length of an R2 unit, drawn whole because a node between two units falls on the res_xhigh_po trap at power-up
 .ends

@@ -6,11 +6,10 @@ xcore VDD VSS INP INN OUT1 FB1 OUT2 FB2 copy1 X IBIAS vcasp vcasn ingmir_core
 xa3 VDD VSS VREF X XG OUT copy1 G0 G1 IBIAS vcasn ingmir_a3
 xbias VDD VSS IBIAS vcasp vcasn ingmir_bias
 
-* wire loads, about 0.1 fF/um of metal 2 over the routes expected between blocks
+* wire loads, about 0.1 fF/um of metal 2 over the routes expected between blocks; the buffer
+* outputs and everything else inside the drawn core come from its extraction
 cwinp INP VSS 20f
 cwinn INN VSS 20f
-cwout1 OUT1 VSS 30f
-cwout2 OUT2 VSS 30f
 cwcopy1 copy1 VSS 40f
 cwx X VSS 40f
 cwout OUT VSS 30f

@@ -20,6 +20,8 @@ PIN_COUNTS = {
     "sky130_fd_pr__pfet_01v8": 4,
     "sky130_fd_pr__pfet_01v8_lvt": 4,
     "sky130_fd_pr__res_xhigh_po": 3,
+    "sky130_fd_pr__res_xhigh_po_0p69": 3,
+    "sky130_fd_pr__res_xhigh_po_1p41": 3,
     "sky130_fd_pr__cap_mim_m3_1": 2,
 }
 JUNCTION_PARAMETERS = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")

@@ -18,6 +18,9 @@ MODELS = {
     # xschem lists the resistor pins in the order of the pin boxes in the kit symbol (M P B),
     # not by pinnumber, so the leaf gives them in that order and the netlist keeps r0 and r1
     "sky130_fd_pr__res_xhigh_po": ("res_xhigh_po", ("M", "P", "B"), ("W", "L")),
+    # the width that the kit draws is in the name, so only L is given
+    "sky130_fd_pr__res_xhigh_po_0p69": ("res_xhigh_po_0p69", ("M", "P", "B"), ("L",)),
+    "sky130_fd_pr__res_xhigh_po_1p41": ("res_xhigh_po_1p41", ("M", "P", "B"), ("L",)),
     "sky130_fd_pr__cap_mim_m3_1": ("cap_mim_m3_1", ("c0", "c1"), ("W", "L")),
 }
 
@@ -121,7 +124,7 @@ def parse_leaf(path):
                 fail(f"{key} must be a positive number")
             params[key] = value
         for key in ("W", "L"):
-            if key not in params:
+            if key in allowed and key not in params:
                 fail(f"missing {key}")
         if "nf" in allowed:
             params.setdefault("nf", "1")

@@ -1,0 +1,465 @@
+# device sizes from leaves/ingmir_buffer.spice and leaves/ingmir_r1.spice, w per finger
+array set size {
+    pair_lower   {nfet_01v8     6.25 20  2}
+    pair_upper   {nfet_01v8     12.5 4   2}
+    load_lower   {pfet_01v8_lvt 8    20  1}
+    load_upper   {pfet_01v8_lvt 16   4   1}
+    tail         {nfet_01v8     3.8  8   1}
+    driver       {pfet_01v8_lvt 4    8   1}
+    cascode      {pfet_01v8_lvt 4    1   1}
+    sink         {nfet_01v8     5    20  1}
+    sink_cascode {nfet_01v8_lvt 4    0.5 2}
+}
+set nulling_length 88.9
+set r1_length 28.6
+set miller {w 28.6 l 28.6 nx 2 ny 3}
+
+# generated device geometry
+# sizes are read as doubles because Tcl divides integers without a remainder
+proc model {k} {lindex $::size($k) 0}
+proc w {k} {expr {double([lindex $::size($k) 1])}}
+proc l {k} {expr {double([lindex $::size($k) 2])}}
+proc nf {k} {lindex $::size($k) 3}
+proc pmos {k} {string match pfet* [model $k]}
+proc column {k} {expr {[l $k] + 0.29}}
+proc half_x {k} {expr {[nf $k] * [column $k] / 2.0 + 0.57}}
+proc half_y {k} {expr {[w $k] / 2.0 + ([pmos $k] ? 0.83 : 0.785)}}
+proc gate_y {k} {expr {[w $k] / 2.0 + ([pmos $k] ? 0.32 : 0.275)}}
+proc resistor_head {length} {expr {$length / 2.0 + 1.0}}
+proc resistor_side {w} {expr {$w / 2.0 + 0.565}}
+
+# painting in um, mirrored while flip is -1
+set flip 1
+proc internal {v} {expr {round($v * 200)}}
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [expr {$::flip * $x1}]
+    set x2 [expr {$::flip * $x2}]
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc hwire {layer y x1 x2 {w 0.4}} {
+    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
+}
+proc vwire {layer x y1 y2 {w 0.23}} {
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
+}
+proc pad {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
+proc ringline {y x1 x2} {rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]}
+proc via {x y from to} {
+    set metal {{} m1 m2 m3 m4}
+    set reach {0 0.2 0.2 0.25 0.25}
+    set cut {{} via1 via2 via3}
+    set cut_half {0 0.13 0.14 0.16}
+    for {set n $from} {$n <= $to} {incr n} {pad [lindex $metal $n] $x $y [lindex $reach $n]}
+    for {set n $from} {$n < $to} {incr n} {pad [lindex $cut $n] $x $y [lindex $cut_half $n]}
+}
+proc jump {x y1 y2} {
+    via $x $y1 1 2
+    via $x $y2 1 2
+    vwire m2 $x $y1 $y2
+}
+proc stub {x y track} {
+    via $x $y 1 2
+    via $x $track 2 3
+    vwire m2 $x $y $track
+}
+proc label_port {name layer x y} {
+    set x [internal [expr {$::flip * $x}]]
+    set y [internal $y]
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+proc frame {layer x1 y1 x2 y2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+    rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+    rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+}
+
+# every generated cell is symmetric about its origin, so centring its bounding box places the origin
+proc place {name x y {rotated 0}} {
+    select cell $name
+    if {$rotated} {rotate 90}
+    set b [box values]
+    move to [expr {[internal $x] - ([lindex $b 2] - [lindex $b 0]) / 2}] [expr {[internal $y] - ([lindex $b 3] - [lindex $b 1]) / 2}]
+}
+proc mos {name k x y {vias {}} {rotated 0}} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__[model $k] $name w [w $k] l [l $k] nf [nf $k] guard 1 {*}$vias
+    place $name [expr {$::flip * $x}] $y $rotated
+}
+
+units internal
+load ingmir_core
+
+# floorplan, A1 at negative x
+set lower_pitch [expr {2 * [half_y pair_lower]}]
+set upper_pitch [expr {2 * [half_x pair_upper]}]
+set lower_ring [half_x pair_lower]
+set pair_track [expr {$lower_ring + 0.64}]
+set y_upper [expr {$lower_ring + 3.6 + [half_y pair_upper]}]
+set upper_ring [expr {$y_upper + [half_y pair_upper]}]
+set n2_track [expr {$upper_ring + 0.77}]
+set n1_track [expr {$upper_ring + 1.57}]
+set island_half [expr {max(3 * $upper_pitch, 3 * $lower_pitch) + 2.04}]
+set island_bottom [expr {-$lower_ring - 2.04}]
+set island_top [expr {$n1_track + 0.5}]
+set center_gap 4.0
+set x_island [expr {-($center_gap + $island_half + 2.5)}]
+set island_edge [expr {$x_island - $island_half - 2.5}]
+set out_trunk [expr {$island_edge - 0.9}]
+set n1_trunk [expr {$island_edge - 2.4}]
+
+set y_load [expr {$island_top + 2.5 + 4.5 + 0.27 + [half_y load_upper]}]
+set out_tracks [expr {$y_load + [half_y load_upper] + 1.67}]
+set y_cascode [expr {$out_tracks + 3.2 + [half_y cascode]}]
+set mid_tracks [expr {$y_cascode + [half_y cascode] + 0.74}]
+set y_driver [expr {$mid_tracks + 4.0 + [half_y driver]}]
+set vdd_line [expr {$y_driver + [half_y driver]}]
+set n1a_track [expr {$vdd_line + 0.74}]
+set n1b_track [expr {$n1a_track + 0.8}]
+set driver_pitch [expr {2 * [half_x driver]}]
+set row_end [expr {5 * $driver_pitch}]
+set row_edge [expr {$row_end - 1.15}]
+
+set y_tail [expr {$island_bottom - 2.5 - 3.0 - [half_y tail]}]
+set tail_ring [expr {$y_tail + [half_y tail]}]
+set y_sink_cascode [expr {$y_tail - [half_y tail] - 0.6 - [half_y sink_cascode]}]
+set y_sink_upper [expr {$y_sink_cascode - [half_y sink_cascode] - 0.6 - [half_y sink]}]
+set y_sink_lower [expr {$y_sink_upper - 2 * [half_y sink]}]
+set vss_line [expr {$y_sink_lower - [half_y sink]}]
+set r1_ring [expr {$vss_line - 2.52}]
+set r1_pitch [expr {2 * [resistor_side 1.41]}]
+set y_r1 [expr {$r1_ring - 1.5 * $r1_pitch}]
+
+set nulling_half [resistor_side 0.69]
+set x_nulling [expr {$island_edge - 3.0 - $nulling_half}]
+set miller_w [expr {double([dict get $miller w])}]
+set miller_l [expr {double([dict get $miller l])}]
+set miller_reach [expr {([dict get $miller ny] - 1) / 2.0 * ($miller_l + 1.6) + $miller_l / 2 + 0.8}]
+set x_miller [expr {$x_nulling - $nulling_half - 2.0 - ([dict get $miller nx] * ($miller_w + 3.06) - 1.2) / 2}]
+set y_miller 10.0
+
+# nz leaves the lower end of the nulling resistor on m4 and rises beside its guard ring, so that end must stay clear of the OUT bus under the Miller array
+set nulling_bottom [expr {$y_miller - $miller_reach + 0.3}]
+set x_nz [expr {$x_nulling - $nulling_half - 1.1}]
+
+proc buffer {name side} {
+    foreach var {x_island lower_pitch upper_pitch lower_ring pair_track y_upper upper_ring n1_track n2_track
+        island_half island_bottom island_top island_edge center_gap out_trunk n1_trunk y_load out_tracks
+        y_cascode n1a_track n1b_track y_tail tail_ring y_sink_cascode vss_line y_r1
+        nulling_length nulling_half x_nulling nulling_bottom x_nz
+        miller miller_w miller_l miller_reach x_miller y_miller} {upvar #0 $var $var}
+    set ::flip $side
+    array set port [expr {$side > 0 ? {inp INP fb FB1 out OUT1} : {inp INN fb FB2 out OUT2}}]
+    array set track [list inp $pair_track s1 [expr {$pair_track + 0.8}] s2 [expr {$pair_track + 1.6}] \
+        fb [expr {$pair_track + 2.4}] n1 $n1_track n2 $n2_track]
+
+    # input pair, lower row turned
+    set reach [expr {[nf pair_lower] * [column pair_lower] / 2.0}]
+    foreach k {0 1 2 3 4 5} device {{} mn5a mn6a mn6b mn5b {}} drain {{} s1 s2 s2 s1 {}} gate {{} inp fb fb inp {}} {
+        set cx [expr {$x_island + ($k - 2.5) * $lower_pitch}]
+        set outward [expr {$k < 3 ? -1 : 1}]
+        set gx [expr {$cx + $outward * [gate_y pair_lower]}]
+        mos [expr {$device eq "" ? "${name}_lower_dummy$k" : "${name}_$device"}] pair_lower $cx 0 {viagl 100 viagr 100} 1
+        foreach y [list $reach -$reach] ring [list $lower_ring -$lower_ring] {
+            rect m1 [expr {$cx - [w pair_lower] / 2}] [expr {$y - 0.115}] [expr {$cx + [w pair_lower] / 2}] [expr {$ring + 0.145 * $ring / abs($ring)}]
+        }
+        if {$device eq ""} {
+            rect m1 [expr {$cx + $outward * ([w pair_lower] / 2 - 0.125)}] [expr {-$reach - 0.115}] [expr {$gx + $outward * 0.115}] [expr {$reach + 0.115}]
+            continue
+        }
+        rect m1 [expr {$gx - 0.115}] [expr {0.165 - $reach}] [expr {$gx + 0.115}] [expr {$reach - 0.165}]
+        stub $gx [expr {$lower_ring - 1.9}] $track($gate)
+        stub $cx 0 $track($drain)
+    }
+
+    # upper row of the pair
+    set upper_column [column pair_upper]
+    set bottom_gate [expr {$y_upper - [gate_y pair_upper]}]
+    foreach k {0 1 2 3 4 5} device {{} mn1a mn2a mn2b mn1b {}} drain {{} n1 n2 n2 n1 {}} \
+            source {{} s1 s2 s2 s1 {}} gate {{} inp fb fb inp {}} finger {0 -1 1 -1 1 0} {
+        set ux [expr {$x_island + ($k - 2.5) * $upper_pitch}]
+        mos [expr {$device eq "" ? "${name}_upper_dummy$k" : "${name}_$device"}] pair_upper $ux $y_upper {viagb 100 viagt 100}
+        if {$device eq ""} {
+            rect m1 [expr {$ux - $upper_column - 0.115}] [expr {$y_upper - [half_y pair_upper] - 0.145}] \
+                [expr {$ux + $upper_column + 0.115}] [expr {$y_upper - [w pair_upper] / 2 + 0.15}]
+            continue
+        }
+        rect m1 [expr {$ux - 0.2}] [expr {$bottom_gate - 0.115}] [expr {$ux + 0.2}] [expr {$bottom_gate + 0.115}]
+        stub [expr {$ux + $finger * $upper_column / 2}] $bottom_gate $track($gate)
+        foreach dx [list -$upper_column $upper_column] {stub [expr {$ux + $dx}] [expr {$y_upper - [w pair_upper] / 2 + 0.2}] $track($source)}
+        stub $ux [expr {$y_upper + [w pair_upper] / 2 - 0.2}] $track($drain)
+    }
+
+    # the generated ring sides leave 0.05 um gaps between abutted cells, so ring lines are painted whole
+    set lower_end [expr {3 * $lower_pitch}]
+    set upper_end [expr {3 * $upper_pitch}]
+    set upper_bottom [expr {$y_upper - [half_y pair_upper]}]
+    foreach y [list $lower_ring -$lower_ring] {ringline $y [expr {$x_island - $lower_end}] [expr {$x_island + $lower_end}]}
+    foreach y [list $upper_bottom $upper_ring] {ringline $y [expr {$x_island - $upper_end}] [expr {$x_island + $upper_end}]}
+    foreach x [list [expr {$x_island - $lower_end + 0.3}] [expr {$x_island + $lower_end - 0.3}]] {
+        rect m1 [expr {$x - 0.25}] [expr {$lower_ring - 0.145}] [expr {$x + 0.25}] [expr {$upper_bottom + 0.145}]
+    }
+    set input_end [expr {1.5 - $center_gap}]
+    hwire m3 $track(inp) [expr {$x_island - 1.5 * $upper_pitch - $upper_column / 2}] $input_end
+    hwire m3 $track(fb) [expr {$x_island - 0.5 * $lower_pitch - [gate_y pair_lower]}] $input_end
+    hwire m3 $track(s1) [expr {$x_island - 1.5 * $upper_pitch - $upper_column}] [expr {$x_island + 1.5 * $upper_pitch + $upper_column}]
+    hwire m3 $track(s2) [expr {$x_island - 0.5 * $upper_pitch - $upper_column}] [expr {$x_island + 0.5 * $upper_pitch + $upper_column}]
+    label_port $port(inp) m3 [expr {$input_end - 0.2}] $track(inp)
+    label_port $port(fb) m3 [expr {$input_end - 0.2}] $track(fb)
+
+    # deep n-well and VDD ring
+    set x1 [expr {$x_island - $island_half}]
+    set x2 [expr {$x_island + $island_half}]
+    rect pwell $x1 $island_bottom $x2 $island_top
+    frame nwell [expr {$x1 - 1.25}] [expr {$island_bottom - 1.25}] [expr {$x2 + 1.25}] [expr {$island_top + 1.25}] 2.5
+    rect dnwell [expr {$x1 - 1.9}] [expr {$island_bottom - 1.9}] [expr {$x2 + 1.9}] [expr {$island_top + 1.9}]
+    set tap [list [expr {$x1 - 0.7}] [expr {$island_bottom - 0.7}] [expr {$x2 + 0.7}] [expr {$island_top + 0.7}]]
+    foreach layer {nsd li nsc m1 mcon} width {0.6 0.35 0.17 0.35 0.17} {frame $layer {*}$tap $width}
+
+    # mirror load
+    set x1 [expr {$x_island - [half_x load_upper]}]
+    set x2 [expr {$x_island + [half_x load_upper]}]
+    set x7 [expr {$x1 - [half_x load_upper] - 0.6 - [half_x load_lower]}]
+    set x8 [expr {$x2 + [half_x load_upper] + 0.6 + [half_x load_lower]}]
+    mos ${name}_mp7 load_lower $x7 $y_load {viagt 100 viagb 100}
+    mos ${name}_mp1 load_upper $x1 $y_load
+    mos ${name}_mp2 load_upper $x2 $y_load
+    mos ${name}_mp8 load_lower $x8 $y_load {viagt 100 viagb 100}
+    set reach [expr {[half_y load_upper] + 0.265}]
+    rect nwell [expr {$x7 - [half_x load_lower] - 0.265}] [expr {$y_load - $reach}] [expr {$x8 + [half_x load_lower] + 0.265}] [expr {$y_load + $reach}]
+    set column_mp1 [expr {[column load_upper] / 2}]
+    set column_mp7 [expr {[column load_lower] / 2}]
+    rect m1 [expr {$x7 + $column_mp7 - 0.115}] [expr {$y_load - 1}] [expr {$x1 - $column_mp1 + 0.115}] [expr {$y_load + 1}]
+    rect m1 [expr {$x2 + $column_mp1 - 0.115}] [expr {$y_load - 1}] [expr {$x8 - $column_mp7 + 0.115}] [expr {$y_load + 1}]
+    set y [expr {$y_load - [w load_upper] / 2 + 0.2}]
+    stub [expr {$x1 + $column_mp1}] $y $n1_track
+    stub [expr {$x2 - $column_mp1}] $y $n2_track
+    foreach x [list $x7 $x1 $x2 $x8] k {load_lower load_upper load_upper load_lower} {
+        stub $x [expr {$y_load - [gate_y $k]}] $n2_track
+    }
+    set load_ring [expr {$y_load + [half_y load_lower]}]
+    foreach x [list [expr {$x7 - $column_mp7}] [expr {$x8 + $column_mp7}]] {jump $x [expr {$y_load + [w load_lower] / 2 - 0.4}] $load_ring}
+    foreach x [list [expr {$x7 + $column_mp7 - 0.3}] [expr {$x8 - $column_mp7 + 0.3}]] {jump $x $load_ring [expr {$y_cascode - [half_y cascode]}]}
+    jump [expr {$x7 - 5.5}] [lindex $tap 3] [expr {$y_load - [half_y load_lower]}]
+    hwire m3 $n2_track $x7 $x8
+    hwire m3 $n1_track $n1_trunk [expr {$x_island + 1.5 * $upper_pitch}]
+
+    # nulling resistor in one piece, nz at its lower end
+    set y_nulling [expr {$nulling_bottom + [resistor_head $nulling_length]}]
+    set head_top [expr {$y_nulling + [resistor_head $nulling_length]}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p69 ${name}_r1 l $nulling_length guard 1 viagl 100 viagr 100
+    place ${name}_r1 [expr {$side * $x_nulling}] $y_nulling
+    set gate_track [expr {$side > 0 ? $n1a_track : $n1b_track}]
+    via $x_nulling $head_top 1 3
+    hwire m3 $head_top $x_nulling $n1_trunk
+    foreach y [list $head_top $n1_track $gate_track] {via $n1_trunk $y 3 4}
+    vwire m4 $n1_trunk [expr {min($head_top, $n1_track)}] $gate_track 0.4
+
+    # substrate ties to VSS
+    set vss_y [expr {$tail_ring + 1.4}]
+    set x_ring [expr {$x_nulling + $nulling_half}]
+    set x_drop [expr {1.86 - 4 * [half_x tail]}]
+    via $x_ring $vss_y 1 3
+    hwire m3 $vss_y $x_ring $x_drop
+    via $x_drop $vss_y 2 3
+    vwire m2 $x_drop $vss_y $vss_line
+    via $x_drop $tail_ring 1 2
+    via $x_drop $vss_line 1 2
+
+    # tail to the island
+    set x_tail [expr {-[half_x tail] - [column tail] / 2}]
+    set x_exit [expr {$x_island + $lower_end - 0.76}]
+    set y_bend [expr {$island_bottom - 3.6}]
+    set y [expr {$y_tail + [w tail] / 2 - 0.4}]
+    via $x_exit -$lower_ring 1 2
+    vwire m2 $x_exit -$lower_ring $y_bend
+    hwire m2 $y_bend $x_exit $x_tail 0.23
+    vwire m2 $x_tail $y_bend $y
+    via $x_tail $y 1 2
+
+    # output trunk
+    set out_low [expr {$y_sink_cascode + 1.2}]
+    set out_top [expr {$side > 0 ? $out_tracks : $out_tracks + 2.4}]
+    vwire m4 $out_trunk $out_top $y_r1 0.4
+    foreach y [list $out_top $out_low $y_r1] {via $out_trunk $y 3 4}
+    set x_sink [expr {-[half_x sink_cascode]}]
+    stub $x_sink [expr {$y_sink_cascode - 0.45}] $out_low
+    hwire m3 $out_low $out_trunk $x_sink
+    label_port $port(out) m3 [expr {$out_trunk + 1.0}] $out_low
+
+    # the Miller array is not mirrored, so both buffers see one orientation
+    # its plate tabs stick out at both ends, so OUT is joined below it and nz above
+    set ::flip 1
+    set x_array [expr {$side * $x_miller}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_c1 {*}$miller
+    place ${name}_c1 $x_array $y_miller
+    set nx [dict get $miller nx]
+    set tabs {}
+    set strips {}
+    for {set j 0} {$j < $nx} {incr j} {
+        set cx [expr {$x_array + ($j - ($nx - 1) / 2.0) * ($miller_w + 3.06)}]
+        lappend tabs [expr {$cx - 0.73}]
+        lappend strips [expr {$cx + ($miller_w + 1.86) / 2 - 0.26}]
+    }
+    set y_out [expr {$y_miller - $miller_reach - 1.0}]
+    set y_nz [expr {$y_miller + $miller_reach + 1.0}]
+    foreach x $tabs {rect m4 [expr {$x - 0.26}] [expr {$y_miller - $miller_reach}] [expr {$x + 0.26}] $y_out}
+    foreach x $strips {rect m4 [expr {$x - 0.26}] [expr {$y_miller + $miller_reach}] [expr {$x + 0.26}] $y_nz}
+    set out_ends [lsort -real [concat $tabs [expr {$side * $out_trunk}]]]
+    set nz_ends [lsort -real [concat $strips [expr {$side * $x_nz}]]]
+    hwire m4 $y_out [lindex $out_ends 0] [lindex $out_ends end] 0.6
+    hwire m4 $y_nz [lindex $nz_ends 0] [lindex $nz_ends end] 0.6
+    set ::flip $side
+    via $x_nulling $nulling_bottom 1 4
+    hwire m4 $nulling_bottom $x_nulling $x_nz
+    vwire m4 $x_nz $nulling_bottom $y_nz 0.4
+}
+
+buffer a1 1
+buffer a2 -1
+set flip 1
+
+# driver, copy and cascode rows
+set drivers {{} a1_mp3a a1_mp4a a2_mp4b a2_mp3b a2_mp3a a2_mp4a a1_mp4b a1_mp3b {}}
+set cascodes {{} a1_mp6a a1_mp5a a2_mp5b a2_mp6b a2_mp6a a2_mp5a a1_mp5b a1_mp6b {}}
+set driver_column [expr {[column driver] / 2}]
+set cascode_column [expr {[column cascode] / 2}]
+set span [dict create $n1a_track $n1_trunk $n1b_track [expr {-$n1_trunk}] \
+    $out_tracks $out_trunk [expr {$out_tracks + 2.4}] [expr {-$out_trunk}] \
+    [expr {$out_tracks + 0.8}] -$row_edge [expr {$out_tracks + 1.6}] $row_edge $mid_tracks -$row_edge]
+for {set k 0} {$k < 10} {incr k} {
+    set c [expr {($k - 4.5) * $driver_pitch}]
+    set outward [expr {$k < 5 ? -1 : 1}]
+    set rank [expr {min($k, 9 - $k)}]
+    mos [expr {$rank ? [lindex $drivers $k] : "driver_dummy$k"}] driver $c $y_driver {viagt 100 viagb 100}
+    mos [expr {$rank ? [lindex $cascodes $k] : "cascode_dummy$k"}] cascode $c $y_cascode {viagt 100 viagb 100}
+    if {!$rank} {
+        rect m1 [expr {$c - $driver_column - 0.115}] [expr {$y_driver + [w driver] / 2 - 0.13}] [expr {$c + $driver_column + 0.115}] [expr {$vdd_line + 0.145}]
+        rect m1 [expr {$c - $cascode_column - 0.115}] [expr {$y_cascode + [w cascode] / 2 - 0.13}] \
+            [expr {$c + $cascode_column + 0.115}] [expr {$y_cascode + [half_y cascode] + 0.145}]
+        continue
+    }
+    set mid [expr {$mid_tracks + 0.8 * $rank}]
+    set gate [expr {$rank <= 2 ? $n1a_track : $n1b_track}]
+    set out [expr {$out_tracks + 0.8 * ($rank - 1)}]
+    jump [expr {$c + $outward * $driver_column}] [expr {$y_driver + [w driver] / 2 - 0.4}] $vdd_line
+    stub [expr {$c - $outward * $driver_column}] [expr {$y_driver - [w driver] / 2 + 0.4}] $mid
+    stub $c [expr {$y_driver + [gate_y driver]}] $gate
+    stub [expr {$c + $outward * $cascode_column}] [expr {$y_cascode + [w cascode] / 2 - 0.4}] $mid
+    stub [expr {$c - $outward * $cascode_column}] [expr {$y_cascode - [w cascode] / 2 + 0.4}] $out
+    stub $c [expr {$y_cascode + [gate_y cascode]}] $mid_tracks
+    dict lappend span $mid [expr {$c - $outward * $driver_column}] [expr {$c + $outward * $cascode_column}]
+    dict lappend span $gate $c
+    dict lappend span $out [expr {$c - $outward * $cascode_column}]
+    dict lappend span $mid_tracks $c
+}
+
+# A2's matched buses are extended to mirror A1's, so both have one length
+foreach {a1 a2} [list $n1a_track $n1b_track $out_tracks [expr {$out_tracks + 2.4}] [expr {$out_tracks + 0.8}] [expr {$out_tracks + 1.6}]] {
+    set xs [dict get $span $a1]
+    foreach x [dict get $span $a2] {lappend xs [expr {-$x}]}
+    dict set span $a1 $xs
+    dict set span $a2 [lmap x $xs {expr {-$x}}]
+}
+dict for {y xs} $span {hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}
+ringline $vdd_line -$row_end $row_end
+ringline [expr {$y_driver - [half_y driver]}] -$row_end $row_end
+foreach y [list [expr {$y_cascode - [half_y cascode]}] [expr {$y_cascode + [half_y cascode]}]] {
+    ringline $y [expr {-$row_edge - 0.3}] [expr {$row_edge + 0.3}]
+}
+rect nwell -$row_end [expr {$y_cascode - [half_y cascode] - 0.6}] $row_end [expr {$y_cascode + [half_y cascode] + 0.6}]
+foreach x [list -$row_edge $row_edge] {jump $x [expr {$y_cascode + [half_y cascode]}] [expr {$y_driver - [half_y driver]}]}
+label_port VDD m1 0 $vdd_line
+label_port COPY1 m3 [expr {0.2 - $row_edge}] [expr {$out_tracks + 0.8}]
+label_port COPY2 m3 [expr {$row_edge - 0.2}] [expr {$out_tracks + 1.6}]
+label_port VCASP m3 [expr {0.2 - $row_edge}] $mid_tracks
+
+# tail and sink rows
+# rows of different cells stay 0.6 um apart because their ring contacts would partly overlap
+set tail_pitch [expr {2 * [half_x tail]}]
+set sink_cascode_pitch [expr {2 * [half_x sink_cascode]}]
+set sink_pitch [expr {2 * [half_x sink]}]
+set tail_column [expr {[column tail] / 2}]
+set sink_column [expr {[column sink] / 2}]
+set sink_cascode_column [column sink_cascode]
+set sink_top [expr {$y_sink_upper + [w sink] / 2}]
+set sink_bottom [expr {$y_sink_lower - [w sink] / 2}]
+foreach k {0 1 2 3} buffer {{} a1 a2 {}} {
+    set inward [expr {$k < 2 ? 1 : -1}]
+    set tail_x [expr {($k - 1.5) * $tail_pitch}]
+    set cascode_x [expr {($k - 1.5) * $sink_cascode_pitch}]
+    set sink_x [expr {($k - 1.5) * $sink_pitch}]
+    if {$buffer eq ""} {
+        mos tail_dummy$k tail $tail_x $y_tail {viagt 100 viagb 100}
+        mos sink_cascode_dummy$k sink_cascode $cascode_x $y_sink_cascode {viagt 100}
+        mos sink_upper_dummy$k sink $sink_x $y_sink_upper {viagt 100}
+        mos sink_lower_dummy$k sink $sink_x $y_sink_lower {viagb 100}
+        rect m1 [expr {$tail_x - $tail_column - 0.115}] [expr {$y_tail + [w tail] / 2 - 0.13}] [expr {$tail_x + $tail_column + 0.115}] [expr {$tail_ring + 0.145}]
+        rect m1 [expr {$cascode_x - $sink_cascode_column - 0.115}] [expr {$y_sink_cascode + [w sink_cascode] / 2 - 0.13}] \
+            [expr {$cascode_x + $sink_cascode_column + 0.115}] [expr {$y_tail - [half_y tail] + 0.145}]
+        rect m1 [expr {$sink_x - $sink_column - 0.115}] [expr {$sink_top - 0.13}] [expr {$sink_x + $sink_column + 0.115}] [expr {$y_sink_upper + [half_y sink] + 0.145}]
+        rect m1 [expr {$sink_x - $sink_column - 0.115}] [expr {$vss_line - 0.145}] [expr {$sink_x + $sink_column + 0.115}] [expr {$sink_bottom + 0.13}]
+        continue
+    }
+    mos ${buffer}_mn3 tail $tail_x $y_tail {viagt 100 viagb 100}
+    mos ${buffer}_mn7 sink_cascode $cascode_x $y_sink_cascode
+    mos ${buffer}_mn4 sink $sink_x $y_sink_upper
+    mos ${buffer}_mn8 sink $sink_x $y_sink_lower {viagb 100}
+    jump [expr {$tail_x + $inward * $tail_column}] [expr {$y_tail + [w tail] / 2 - 0.4}] $tail_ring
+
+    # sink cascode
+    set gate [expr {$y_sink_cascode - [gate_y sink_cascode]}]
+    set x [expr {$cascode_x - $inward * $sink_cascode_column / 2}]
+    set y [expr {$y_sink_cascode - 1.345}]
+    set inner [expr {$cascode_x + $inward * $sink_cascode_column}]
+    rect m1 [expr {$cascode_x - 0.2}] [expr {$gate - 0.115}] [expr {$cascode_x + 0.2}] [expr {$gate + 0.115}]
+    rect m1 [expr {$x - 0.15}] [expr {$y_sink_upper + [gate_y sink] - 0.115}] [expr {$x + 0.15}] [expr {$gate + 0.115}]
+    via [expr {$cascode_x - $inward * $sink_cascode_column}] $y 1 2
+    via $inner $y 1 2
+    hwire m2 $y [expr {$cascode_x - $sink_cascode_column}] [expr {$cascode_x + $sink_cascode_column}] 0.23
+    vwire m2 $inner $y [expr {$sink_top - 0.4}]
+    via $inner [expr {$sink_top - 0.4}] 1 2
+
+    # sink stack
+    jump [expr {$sink_x - $inward * $sink_column}] [expr {$sink_top - [w sink] + 0.4}] [expr {$sink_bottom + [w sink] - 0.4}]
+    jump [expr {$sink_x + $inward * $sink_column}] [expr {$sink_bottom + 0.4}] $vss_line
+    rect m1 [expr {$sink_x - 0.15}] [expr {$y_sink_lower + [gate_y sink] - 0.115}] [expr {$sink_x + 0.15}] [expr {$y_sink_upper - [gate_y sink] + 0.115}]
+}
+foreach y [list $tail_ring [expr {$y_tail - [half_y tail]}]] {ringline $y [expr {-2 * $tail_pitch}] [expr {2 * $tail_pitch}]}
+ringline $vss_line [expr {-2 * $sink_pitch}] [expr {2 * $sink_pitch}]
+foreach name {IBIAS VCASN} y [list [expr {$y_tail - [gate_y tail]}] [expr {$y_sink_upper + [gate_y sink]}]] {
+    rect m1 -0.8 [expr {$y - 0.115}] 0.8 [expr {$y + 0.115}]
+    label_port $name m1 0 $y
+}
+label_port VSS m1 [expr {-$sink_pitch}] $vss_line
+
+# R1 across the foot of the sink rows, OUT1 at its left end, with a dummy above and below
+# the quarter turn brings the generator's left ring side to the top and its right side to the bottom
+set r1_end [resistor_head $r1_length]
+foreach {unit side vias} {r1_dummy_top 1 {viagl 100} r1_dummy_bottom -1 {viagr 100}} {
+    set y [expr {$y_r1 + $side * $r1_pitch}]
+    set ring [expr {$y + $side * ($r1_pitch / 2 + 0.115)}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_1p41 $unit l $r1_length guard 1 {*}$vias
+    place $unit 0 $y 1
+    foreach x [list -$r1_end $r1_end] {rect m1 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $ring}
+}
+foreach x [list -$r1_end $r1_end] {jump $x $r1_ring $vss_line}
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_1p41 r1 l $r1_length guard 1
+place r1 0 $y_r1 1
+foreach flip {1 -1} {
+    via -$r1_end $y_r1 1 3
+    hwire m3 $y_r1 -$r1_end $out_trunk
+}
+set flip 1
+
+gds write ingmir_core
+quit -noprompt
