@@ -13,9 +13,9 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 * copies of R1 and the 40 dB part of the R2 string, to size the body noise that the kit's resistor model leaves out
 * R1 is written as the kit resistor it is drawn with, because the extracted core is flat and has no ingmir_r1 inside
-vrsense rtop 0 0.1
+vrsense rtop 0 dc 0 ac 1
 xr1copy rtop 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=28.6
-vr2sense r2top 0 0.1
+vr2sense r2top 0 dc 0 ac 1
 xr2copy1 r2top r2a 0 ingmir_r2_segment
 xr2copy2 r2a r2b 0 ingmir_r2_segment
 xr2copy3 r2b r2c 0 ingmir_r2_segment
@@ -38,8 +38,11 @@ foreach step 2u 0.5u
     end
   end
 end
-let r1 = -0.1/i(vrsense)
-let r2 = -0.1/i(vr2sense)
+* the copies are measured in a 1 Hz ac run: at the end of the transient operating point the
+* 100-unit string still carried 0.4 % less than its dc current
+ac lin 1 1 1
+let r1 = -1/real(i(vrsense))
+let r2 = -1/real(i(vr2sense))
 set r1_ohm = "$&r1"
 set r2_ohm = "$&r2"
 noise v(out,vref) vdp dec 20 0.5 150 1

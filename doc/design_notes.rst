@@ -405,8 +405,9 @@ The worst sample at ss_cold_cmlow is still led by the lower load devices, and it
 4.9 dB between the two common modes (sample 10: 92.23 dB at 1.0 V, 87.28 dB at 0.8 V).
 Sample 1, led by the input pairs and the tails, loses nothing (91.71 and 91.77 dB). The
 worst samples of 20 on the schematic went from 79.37 to 87.28 dB (ss_cold_cmlow), 85.16 to
-91.71 dB (ss_cold_cmhigh) and 83.30 to 92.02 dB (tt), with noise_input 4.48 uVrms at tt and
-the supply current 5.25 uA at tt.
+91.71 dB (ss_cold_cmhigh) and 83.30 to 92.02 dB (tt). ``signoff sim signoff/ingmir.toml
+noise --schematic`` then gave 4.48 uVrms at tt and 4.76 uVrms at ss_hot, and the supply
+current at tt was 5.25 uA.
 
 Attempts on cmrr_typical_stretch
 --------------------------------
@@ -473,8 +474,9 @@ with OUT1 at 5.4 V and OUT2 at -2.6 V, and ss_hot sample 6 at 2.4e9 V), and tap 
 string, which no switch uses (ss_hot sample 18 at 1.2e9 V). The first cut of the layout also
 drew each nulling resistor as four units in series, which would have added three such
 nodes on the floating nz side. Fix: R1 is one res_xhigh_po_1p41 of 28.6 um, the width and
-twice the length of an R2 unit, so it matches the string in sheet and width and differs
-from two units only by one pair of heads (about 0.3 % of R1). Each nulling resistor is one
+twice the length of an R2 unit, so it matches the string in sheet and width. In the kit's
+model it reads 42.29 kohm at tt against 42.34 kohm for two units (0.11 %), because the
+length offset of the one pair of heads it saves partly cancels their resistance. Each nulling resistor is one
 res_xhigh_po_0p69 of 88.9 um (about 280 kohm), drawn straight. The R2 string keeps its
 units; its inner nodes are covered by the guard and the retries of the entry above.
 
@@ -486,8 +488,10 @@ one p-well, and the drawn core cannot interleave A1's pair with A2's in one arra
 is a deep n-well island with an n-well ring on VDD, and the two islands are mirror images.
 Inside an island the halves of the lower and the upper devices are common-centroid
 (XMN5A XMN6A XMN6B XMN5B, dummies at both ends). The extraction puts 0.49 pF from each tail
-to VDD (the p-well to deep n-well junction) and 0.44 pF from OUT to nz per buffer beside the
-six MIM units (metal over the array). Both are equal in A1 and A2.
+to VDD (the p-well to deep n-well junction), equal in A1 and A2. Beside the six MIM units it
+finds 440.1 fF from OUT to nz in A1 and 446.0 fF in A2, and 88.1 and 92.8 fF from nz to VSS,
+because the two Miller arrays have one orientation rather than mirrored ones. The difference
+is 0.06 % of the 10 pF Miller capacitance.
 
 Crossings outside the locked corners
 ------------------------------------
