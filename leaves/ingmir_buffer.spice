@@ -16,7 +16,7 @@ XMP2 n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=1 ; matches XMP1
 * tail
 XMN3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=8 nf=1 ; 0.5 uA from the 100 nA unit, width set by simulation because narrow devices do not scale
 * miller compensation, bottom plates on the nulling node
-XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=88.9 ; about 280 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop with 0.15 pF on OUT
+XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=88.9 ; about 280 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop against the bottom plates and wiring on OUT
 XC1A OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; one of six units, 10 pF for about 100 kHz gain-bandwidth
 XC1B OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1C OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
