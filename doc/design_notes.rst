@@ -549,3 +549,20 @@ command left at one sample. Every row met its limit:
 
 The supply current is printed at each crossing although its row names only tt. No block
 stopped working, so no case was added as a row.
+
+Resistor copies read from a transient operating point
+-----------------------------------------------------
+
+After the ac benches moved to the transient operating point, the noise bench read its R2
+copy from that point as 2.1007 Mohm at tt (extracted core), 0.75 % below the 2.1166 Mohm
+that a dc solution of the same 100-unit string gives, because the string had not settled
+by the end of the 3 ms ramp. The noise figure moved by less than 0.01 %. The copies are now
+measured in a 1 Hz ac run, and ``signoff sim signoff/ingmir.toml noise --corner tt`` prints
+2.1167 Mohm.
+
+Resistor sizes that LVS does not compare
+----------------------------------------
+
+signoff's LVS compares transistor sizes but not resistor bodies, so a length changed in the
+leaves and not in layout/ingmir_core.tcl would still match. tests/test_layout_sizes.py holds
+the script's R1, nulling resistor and MIM unit sizes to the leaves.
