@@ -7,7 +7,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CELLS := build/spice/ingmir_core.spice build/spice/ingmir_a3.spice build/spice/ingmir_bias.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics check-schematics pytest signoff test clean layout layout-png
+.PHONY: all netlists schematics check-schematics pytest signoff test clean layout layout-png datasheet-figures
 
 all: netlists layout
 	signoff sim signoff/ingmir.toml function --corner tt
@@ -53,6 +53,10 @@ build/layout/ingmir_core.gds: layout/ingmir_core.tcl
 
 layout-png: build/layout/ingmir_core.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/ingmir_core_layout.png
+
+# the datasheet's tables and plots and the README's results table, from the last whole run
+datasheet-figures:
+	$(PYTHON_EXE) doc/datasheet_figures.py build/signoff/ingmir --readme README.md
 
 pytest:
 	python3 -m pytest -q tests

@@ -35,6 +35,9 @@ ac dec 20 10 1meg
 meas ac flat28 find vdb(out) at=10
 let edge28 = flat28 - 3
 meas ac bw28 when vdb(out)=edge28 fall=1
+if $ok28
+  wrdata bandwidth_code00.dat vdb(out)
+end
 
 alterparam code0=1
 set settled = 0
@@ -54,6 +57,9 @@ ac dec 20 10 1meg
 meas ac flat34 find vdb(out) at=10
 let edge34 = flat34 - 3
 meas ac bw34 when vdb(out)=edge34 fall=1
+if $ok34
+  wrdata bandwidth_code01.dat vdb(out)
+end
 
 alterparam code0=0
 alterparam code1=1
@@ -74,6 +80,9 @@ ac dec 20 10 1meg
 meas ac flat40 find vdb(out) at=10
 let edge40 = flat40 - 3
 meas ac bw40 when vdb(out)=edge40 fall=1
+if $ok40
+  wrdata bandwidth_code10.dat vdb(out)
+end
 
 compose bws values $&ac1.bw28 $&ac2.bw34 $&ac3.bw40
 * a measurement that failed drops out of compose, so all three codes must be there

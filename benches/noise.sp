@@ -45,7 +45,7 @@ let r1 = -1/real(i(vrsense))
 let r2 = -1/real(i(vr2sense))
 set r1_ohm = "$&r1"
 set r2_ohm = "$&r2"
-noise v(out,vref) vdp dec 20 0.5 150 1
+noise v(out,vref) vdp lin 300 0.5 150 1
 setplot noise2
 
 * the resistor bodies are noiseless in ngspice, so their thermal noise is scaled from the 1 kohm lead
@@ -62,5 +62,15 @@ echo "vn_simulated_uv = $&vn_sim"
 echo "vn_resistor_bodies_uv = $&vn_resistors"
 echo "r1_ohm = $r1_ohm"
 echo "r2_40db_ohm = $r2_ohm"
+
+* input-referred density for the datasheet: the resistor bodies are white, so their share of the
+* total is spread evenly over the swept band, 0.5 to 150 Hz
+set body_total = "$&added"
+setplot noise1
+let band = vecmax(frequency) - vecmin(frequency)
+let inoise_density = sqrt(inoise_spectrum^2 + $body_total/band)
+if $settled
+  wrdata noise_density.dat inoise_density
+end
 .endc
 .end

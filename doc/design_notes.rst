@@ -566,3 +566,54 @@ Resistor sizes that LVS does not compare
 signoff's LVS compares transistor sizes but not resistor bodies, so a length changed in the
 leaves and not in layout/ingmir_core.tcl would still match. tests/test_layout_sizes.py holds
 the script's R1, nulling resistor and MIM unit sizes to the leaves.
+
+Noise band that stopped at 140.9 Hz
+-----------------------------------
+
+The noise bench swept ``dec 20 0.5 150``, whose last point lies at 140.9 Hz, so vn_uv was
+integrated from 0.5 to 140.9 Hz and not over the 0.5 to 150 Hz of noise_input. The sweep is
+now ``lin 300 0.5 150``, whose points are 0.5 Hz apart and end at 150 Hz, and ngspice
+integrates each interval as a power law. ``signoff sim signoff/ingmir.toml noise --corner
+tt`` (extracted core) moved from 4.4776 to 4.5301 uVrms.
+
+Gain-mismatch term taken with the loaded loop gain
+--------------------------------------------------
+
+The first model took the buffers' gain-mismatch term with each loop gain loaded by R1/2,
+the gain that sets the differential signal. At tt (``signoff sim signoff/ingmir.toml model
+--corner tt``, extracted core, no mismatch) that term read 107.4 dB, the residue of each
+buffer's own rejection 107.6 dB in nearly the opposite phase, and their sum 132.4 dB against
+127.6 dB for the transistors. In common mode R1 carries no current, so each buffer works
+with its unloaded loop gain (118 dB at dc against 45 dB), and the loaded gains overstate the
+conversion. The model now probes the loops in phase as well and takes the common-mode term
+with those gains. The term is then 128.7 dB and each buffer's own residue 133.1 dB, and with
+one gain for both the term is the usual (A1 + A2 + 2·A1·A2)/(2·|A1 - A2|), which the tests
+hold it to. At the nominal sample the model's CMRR (132.5 dB) and the transistors'
+(127.6 dB) both lie where the terms nearly cancel. The model is held to the transistors on
+the gain alone.
+
+Flicker noise fitted as 1/f
+---------------------------
+
+The first noise fit took each block's flicker density as F/f. The kit's flicker spectra fall
+as f^-0.84 in the core at tt, so the fit was 34 % high at 0.5 Hz and 28 % low at 125 Hz, and
+the model's noise read 4.19 uVrms against 4.39 uVrms integrated from the same spectrum on
+its grid (0.5 to 125.6 Hz). The exponent is now fitted with the amplitude, as a straight line
+in log-log through each block's flicker spectrum, and the white part is the mean of the
+rest. The fitted densities then lie within 0.1 % of the simulated ones, and at tt the model
+reads 4.5301 uVrms with R1 and R2 added, the same as the noise bench's 4.5301 uVrms.
+
+Turn-round mirror at twice its input's width
+--------------------------------------------
+
+The planted fault turn_round_double_width draws the output stack of A3's turn-round mirror
+at twice the width of its input stack. One run of the model bench on the patched copy at tt
+(extracted core) read a turn-round ratio of 2.0313, against 1.0005 without the fault, and
+copy ratios of 1.0000 on both sides, which the slip does not touch. The two copies then no
+longer cancel their quiescent currents, and the 0.5 uA left over drives OUT to the rail
+through the 2.1 Mohm of the 40 dB tap. The operating point at code 10 falls off the guard,
+so the gain bench prints no gain_db, gain_40db fails, and the model bench stops after the
+ratio with a non-zero exit and no gain. With the faulty ratio and the other parameters of
+the clean run at tt, the model's gain equation gives 39.966 dB times
+(1 + 2.0313)/(1 + 1.0005), a rise of 3.61 dB to 43.58 dB, which the transistors cannot
+reach because of the uncancelled current.

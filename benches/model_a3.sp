@@ -1,0 +1,124 @@
+* ingmir model parameters, A3: turn-round ratio, loop gain and transimpedance, and the whole
+* amplifier's gain at 50 Hz
+* The model's command (model/bench.py) includes this body after the corner's header, the cells and
+* rig.sp, steady.sp, opguard.sp and electrodes.sp. The amplifier is wired as at the top level, with
+* a loop probe at XG and current injections at X and at the turn-round mirror input.
+
+vcmac cmx cm dc 0 ac 0
+vdp ep cmx dc 0 ac 0
+vdn en cmx dc 0 ac 0
+.param code1=0
+vg0 g0s 0 0
+vg1 g1s 0 {code1*vdd}
+
+* amplifier as at the top level
+xcore vdd 0 inp inn out1 out1 out2 out2 copy1 x ibias vcasp vcasn ingmir_core
+xa3 vdd 0 vref x xg out copy1 g0 g1 ibias vcasn ingmir_a3
+xbias vdd 0 ibias vcasp vcasn ingmir_bias
+cwinp inp 0 20f
+cwinn inn 0 20f
+cwcopy1 copy1 0 40f
+cwx x 0 40f
+cwout out 0 30f
+cwvref vref 0 30f
+cwibias ibias 0 60f
+cwvcasp vcasp 0 40f
+cwvcasn vcasn 0 30f
+cwg0 g0 0 20f
+cwg1 g1 0 20f
+
+* probe and injections
+vprobe3 xg x dc 0 ac 0
+iinjx 0 x dc 0 ac 0
+iinjm 0 copy1 dc 0 ac 0
+
+* kit copy of the 40 dB feedback path at VREF
+vr2sense r2top vrefs dc 0 ac 0
+xr2copy1 r2top r2a 0 ingmir_r2_segment
+xr2copy2 r2a r2b 0 ingmir_r2_segment
+xr2copy3 r2b r2c 0 ingmir_r2_segment
+xr2copy4 r2c r2d 0 ingmir_r2_segment
+xswcopy r2d vrefs vdd 0 vdd 0 ingmir_tgate
+
+.control
+* the turn-round ratio is read at code 00, where 0.5 uA of copy imbalance moves OUT by only
+* 0.27 V, so a ratio slip still leaves a working loop to measure it in
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+echo "settled_code00 = $settled"
+alter @iinjx[acmag]=1
+ac lin 1 50 50
+let code00_out_per_x = v(out)
+print code00_out_per_x
+alter @iinjx[acmag]=0
+alter @iinjm[acmag]=1
+ac lin 1 50 50
+let code00_out_per_mirror = v(out)
+print code00_out_per_mirror
+
+alterparam code1=1
+set settled = 0
+foreach step 2u 0.5u
+  foreach sourcestep 0 1
+    if $settled eq 0
+      reset
+      optran 0 0 $sourcestep $step 3m 1m
+      op
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      set settled = "$&ok"
+    end
+  end
+end
+echo "settled_code10 = $settled"
+
+* a3 loop and transimpedance at 40 dB
+alter @vprobe3[acmag]=1
+ac lin 3 0.1 1k
+let a3_loop_low = (-v(x)/v(xg))[0]
+print a3_loop_low
+let a3_loop_mid = (-v(x)/v(xg))[2]
+print a3_loop_mid
+let a3_frequency_low = frequency[0]
+print a3_frequency_low
+let a3_frequency_mid = frequency[2]
+print a3_frequency_mid
+alter @vprobe3[acmag]=0
+alter @iinjx[acmag]=1
+ac lin 1 50 50
+let code10_out_per_x = v(out)
+print code10_out_per_x
+
+* whole amplifier at 50 Hz, differential and common-mode input
+alter @iinjx[acmag]=0
+alter @vdp[acmag]=0.5
+alter @vdn[acmag]=0.5
+alter @vdn[acphase]=180
+ac lin 1 50 50
+let amplifier_out = v(out)
+print amplifier_out
+let amplifier_source = v(ep) - v(en)
+print amplifier_source
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
+alter @vcmac[acmag]=1
+ac lin 1 50 50
+let amplifier_common_out = v(out)
+print amplifier_common_out
+
+* resistor copy
+alter @vcmac[acmag]=0
+alter @vr2sense[acmag]=1
+ac lin 1 50 50
+let resistor_r2_40db = -1/i(vr2sense)
+print resistor_r2_40db
+.endc

@@ -1,0 +1,315 @@
+import argparse
+import concurrent.futures
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import ecg as ecg_source
+from model import ingmir_model as model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = {
+    "core": ["benches/rig.sp", "benches/steady.sp", "benches/opguard.sp", "benches/electrodes.sp",
+             "benches/model_core.sp"],
+    "a3": ["benches/rig.sp", "benches/steady.sp", "benches/opguard.sp", "benches/electrodes.sp",
+           "benches/model_a3.sp"],
+    "noise": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
+              "benches/model_noise.sp"],
+}
+NOISE_GROUPS = (
+    ("core", re.compile(r"\.xcore\.")),
+    ("turn_round", re.compile(r"\.xa3\.xota\.xmn(5|6|7|8|9|10)\b")),
+    ("a3", re.compile(r"\.xa3\.xota\.")),
+    ("r2_string", re.compile(r"\.xa3\.xseg")),
+    ("switches", re.compile(r"\.xa3\.xsw")),
+    ("decoder", re.compile(r"\.xa3\.(xdec|xpd)")),
+    ("bias", re.compile(r"\.xbias\.")),
+)
+COMPONENTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small"
+                   r"|no such command|Unable to open input file")
+VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck_text(name, header, netlist):
+    lines = [f"* ingmir model bench: {name}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / path}"' for path in DECKS[name]]
+    return "\n".join(lines + [".end", ""])
+
+
+def run_deck(name, folder, header, netlist):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(name, header, netlist))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name} deck failed (exit {result.returncode}): {'; '.join(errors[:3]) or 'see its log'}")
+    return text
+
+
+def parse_values(text):
+    """name = number or name = real,imaginary lines of a log, as complex numbers"""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        parts = match.group(2).split(",")
+        try:
+            numbers = [float(part) for part in parts]
+        except ValueError:
+            continue
+        if len(numbers) not in (1, 2):
+            continue
+        values[match.group(1)] = complex(numbers[0], numbers[1] if len(numbers) == 2 else 0.0)
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    for name in names:
+        if not (math.isfinite(values[name].real) and math.isfinite(values[name].imag)):
+            raise BenchError(f"{name} is not a finite number")
+    return [values[name] for name in names]
+
+
+def settled(values, *names):
+    for name in names:
+        if name not in values or values[name].real != 1:
+            raise BenchError(f"operating point off the guard ({name})")
+
+
+def parse_raw(text):
+    """an ngspice ascii raw file with one plot of real vectors: name to array"""
+    lines = text.splitlines()
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Points:")))
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"raw file without its header ({error})") from None
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise BenchError(f"raw file holds {len(numbers)} numbers, not {points * (count + 1)}")
+    table = np.array([float(number.split(",")[0]) for number in numbers]).reshape(points, count + 1)
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def flicker_name(name, vectors):
+    for suffix in (".1overf", "_1overf"):
+        if name + suffix in vectors:
+            return name + suffix
+    return None
+
+
+def is_component(name, vectors):
+    base, dot, last = name.rpartition(".")
+    if dot and last in COMPONENTS and base in vectors:
+        return True
+    base, underscore, last = name.rpartition("_")
+    return bool(underscore) and last in ("1overf", "thermal") and base in vectors
+
+
+def noise_blocks(vectors, band=model.NOISE_BAND):
+    """each block's input-referred white and flicker densities from every device's output density"""
+    try:
+        frequency = vectors["frequency"]
+        gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+        total = vectors["onoise_spectrum"] ** 2
+    except KeyError as error:
+        raise BenchError(f"noise raw file lacks {error}") from None
+    devices = [name for name in vectors if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"
+               and not is_component(name, vectors)]
+    if not devices:
+        raise BenchError("noise raw file holds no device contributions")
+    blocks = {}
+    for name in devices:
+        group = next((label for label, pattern in NOISE_GROUPS if pattern.search(name)), "bench")
+        white, flicker = blocks.setdefault(group, [np.zeros_like(frequency), np.zeros_like(frequency)])
+        power = vectors[name] ** 2
+        part = vectors[flicker_name(name, vectors)] ** 2 if flicker_name(name, vectors) else 0 * power
+        white += power - part
+        flicker += part
+    summed = sum(white + flicker for white, flicker in blocks.values())
+    if np.max(np.abs(summed / total - 1)) > 1e-3:
+        raise BenchError("device noise contributions do not add up to the output noise")
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    return {group: model.fit_noise(frequency[inside], np.maximum(white[inside], 0) / gain[inside] ** 2,
+                                   flicker[inside] / gain[inside] ** 2)
+            for group, (white, flicker) in blocks.items()}
+
+
+def parameters(core, a3, noise, temperature):
+    """the model's parameters from the block benches' printed values"""
+    settled(core, "settled")
+    settled(a3, "settled_code00", "settled_code10")
+    r1, = (value.real for value in need(core, "resistor_r1"))
+    r2, = (value.real for value in need(a3, "resistor_r2_40db"))
+    out1, out2, copy1, copy2 = need(core, "differential_out1", "differential_out2",
+                                    "differential_copy1", "differential_copy2")
+    current = (out1 - out2) / r1
+    buffer1 = model.Loop.from_points(*need(core, "loop_a1_low", "loop_a1_mid"), need(core, "loop_frequency_mid")[0].real)
+    buffer2 = model.Loop.from_points(*need(core, "loop_a2_low", "loop_a2_mid"), need(core, "loop_frequency_mid")[0].real)
+    middle = need(core, "loop_frequency_mid")[0].real
+    common1 = model.Loop.from_points(*need(core, "common_a1_low", "common_a1_mid"), middle)
+    common2 = model.Loop.from_points(*need(core, "common_a2_low", "common_a2_mid"), middle)
+    a3_loop = model.Loop.from_points(*need(a3, "a3_loop_low", "a3_loop_mid"), need(a3, "a3_frequency_mid")[0].real)
+    per_x, per_mirror = need(a3, "code00_out_per_x", "code00_out_per_mirror")
+    p = model.Parameters(temperature=temperature, r1=r1, r2=r2, copy1=(copy1 / current).real,
+                         copy2=(-copy2 / current).real, turn_round=(-per_mirror / per_x).real,
+                         buffer1=buffer1, buffer2=buffer2, a3=a3_loop, common1=common1, common2=common2)
+
+    # common-mode run: pin admittances, then what the buffers and copies do beyond their gains
+    c_out1, c_out2, c_inp, c_inn, i_inp, i_inn, c_copy1, c_copy2 = need(
+        core, "common_out1", "common_out2", "common_inp", "common_inn", "common_current_inp",
+        "common_current_inn", "common_copy1", "common_copy2")
+    p.admittance_inp = i_inp / c_inp
+    p.admittance_inn = i_inn / c_inn
+    b1 = model.follower(common1(50.0))
+    b2 = model.follower(common2(50.0))
+    differential = (model.follower(buffer1(50.0)) + model.follower(buffer2(50.0))) / 2
+    p.buffer_rejection = ((c_out1 - c_out2) - (b1 * c_inp - b2 * c_inn)) / differential
+    cm_current = (c_out1 - c_out2) / r1
+    excess = (c_copy2 + p.copy2 * cm_current) - p.turn_round * (c_copy1 - p.copy1 * cm_current)
+    p.copy_rejection = -excess / model.transconductance(p)
+    p.noise = noise
+    return p
+
+
+def figures(p, a3, record):
+    amplifier_out, amplifier_source, common_out, per_x = need(
+        a3, "amplifier_out", "amplifier_source", "amplifier_common_out", "code10_out_per_x")
+    transistor_gain = abs(amplifier_out / amplifier_source)
+    model_gain = abs(model.gain(p))
+    errors = model.common_mode_errors(p)
+    result = {
+        "gain_error_db": abs(20 * math.log10(model_gain / transistor_gain)),
+        "model_gain_db": 20 * math.log10(model_gain),
+        "transistor_gain_db": 20 * math.log10(transistor_gain),
+        "model_cmrr_db": model.cmrr_db(p),
+        "transistor_cmrr_db": 20 * math.log10(transistor_gain / abs(common_out)),
+        "model_noise_uv": model.noise_uv(p),
+        "copy1_ratio": p.copy1,
+        "copy2_ratio": p.copy2,
+        "turn_round_ratio": p.turn_round,
+        "buffer1_dc_gain_db": 20 * math.log10(p.buffer1.dc_gain),
+        "buffer2_dc_gain_db": 20 * math.log10(p.buffer2.dc_gain),
+        "buffer1_gbw_hz": p.buffer1.bandwidth,
+        "buffer2_gbw_hz": p.buffer2.bandwidth,
+        "buffer1_common_dc_gain_db": 20 * math.log10(p.common1.dc_gain),
+        "buffer2_common_dc_gain_db": 20 * math.log10(p.common2.dc_gain),
+        "a3_loop_50hz_db": 20 * math.log10(abs(p.a3(50.0))),
+        "transimpedance_error_pct": 100 * (abs(model.transimpedance(p)) / abs(per_x) - 1),
+        "r1_kohm": p.r1 / 1e3,
+        "r2_40db_kohm": p.r2 / 1e3,
+        "cin_inp_pf": abs(p.admittance_inp) / (2 * math.pi * 50) * 1e12,
+        "cin_inn_pf": abs(p.admittance_inn) / (2 * math.pi * 50) * 1e12,
+        "ecg_residue_nv": 1e3 * record["residue_uv"],
+        "ecg_snr_db": record["snr_db"],
+    }
+    for term, value in errors.items():
+        result[f"cmrr_{term}_db"] = math.inf if value == 0 else -20 * math.log10(abs(value))
+    return result
+
+
+def write_record(folder, record):
+    with open(folder / "ecg.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "ecg_v", "output_referred_v", "residue_v"])
+        for row in zip(record["time"], record["ecg"], record["output"], record["residue"]):
+            writer.writerow([f"{row[0]:.4f}"] + [f"{value:.6e}" for value in row[1:]])
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def partial_figures(core, a3):
+    """the ratios that a run still reads when a later step fails, for the log"""
+    found = {}
+    try:
+        settled(core, "settled")
+        r1, out1, out2, copy1, copy2 = need(core, "resistor_r1", "differential_out1", "differential_out2",
+                                            "differential_copy1", "differential_copy2")
+        current = (out1 - out2) / r1.real
+        found["copy1_ratio"] = (copy1 / current).real
+        found["copy2_ratio"] = (-copy2 / current).real
+    except BenchError:
+        pass
+    try:
+        settled(a3, "settled_code00")
+        per_x, per_mirror = need(a3, "code00_out_per_x", "code00_out_per_mirror")
+        found["turn_round_ratio"] = (-per_mirror / per_x).real
+    except BenchError:
+        pass
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ingmir model against the transistors at one corner")
+    parser.parse_args(argv)
+    try:
+        header, netlist, folder, temperature = environment()
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    folder.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(len(DECKS)) as pool:
+        runs = {name: pool.submit(run_deck, name, folder, header, netlist) for name in DECKS}
+    logs, failures = {}, []
+    for name, run in runs.items():
+        try:
+            logs[name] = run.result()
+        except BenchError as error:
+            failures.append(str(error))
+            log = folder / f"{name}.log"
+            logs[name] = log.read_text(errors="replace") if log.exists() else ""
+    core, a3, noise = (parse_values(logs[name]) for name in ("core", "a3", "noise"))
+    try:
+        if failures:
+            raise BenchError("; ".join(failures))
+        raw = folder / "model_noise.raw"
+        if not raw.exists():
+            raise BenchError("the noise deck wrote no raw file")
+        settled(noise, "settled")
+        p = parameters(core, a3, noise_blocks(parse_raw(raw.read_text())), temperature)
+        time, trace = ecg_source.synthesise()
+        record = model.record(p, trace, 1 / (time[1] - time[0]))
+        result = figures(p, a3, record)
+        write_record(folder, record)
+        (folder / "parameters.json").write_text(json.dumps(
+            {"figures": result, "noise": {name: vars(block) for name, block in p.noise.items()}}, indent=1))
+    except (BenchError, ValueError) as error:
+        for name, value in partial_figures(core, a3).items():
+            print(f"read before the failure: {name} {value:.6g}", file=sys.stderr)
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
