@@ -587,7 +587,7 @@ buffer's own rejection 107.6 dB in nearly the opposite phase, and their sum 132.
 with its unloaded loop gain (118 dB at dc against 45 dB), and the loaded gains overstate the
 conversion. The model now probes the loops in phase as well and takes the common-mode term
 with those gains. The term is then 128.7 dB and each buffer's own residue 133.1 dB, and with
-one gain for both the term is the usual (A1 + A2 + 2·A1·A2)/(2·|A1 - A2|), which the tests
+one gain for both the term is the usual ``(A1 + A2 + 2·A1·A2)/(2·|A1 - A2|)``, which the tests
 hold it to. At the nominal sample the model's CMRR (132.5 dB) and the transistors'
 (127.6 dB) both lie where the terms nearly cancel. The model is held to the transistors on
 the gain alone.
@@ -607,13 +607,41 @@ Turn-round mirror at twice its input's width
 --------------------------------------------
 
 The planted fault turn_round_double_width draws the output stack of A3's turn-round mirror
-at twice the width of its input stack. One run of the model bench on the patched copy at tt
+at twice the width of its input stack. It is planted there rather than in CM2, because the
+simulated CM2 comes from the core's layout, where layout/ingmir_core.tcl draws the copies
+and drivers from one size entry and one row pitch, while the turn-round mirror stays a
+schematic. Both slips move a ratio that sets the gain in the same way. One run of the model bench on the patched copy at tt
 (extracted core) read a turn-round ratio of 2.0313, against 1.0005 without the fault, and
 copy ratios of 1.0000 on both sides, which the slip does not touch. The two copies then no
 longer cancel their quiescent currents, and the 0.5 uA left over drives OUT to the rail
 through the 2.1 Mohm of the 40 dB tap. The operating point at code 10 falls off the guard,
 so the gain bench prints no gain_db, gain_40db fails, and the model bench stops after the
-ratio with a non-zero exit and no gain. With the faulty ratio and the other parameters of
+ratio with a non-zero exit and no gain. In the faults check of the clean-clone CI run of
+commit 039fef7 the gain bench gave no value at four corners and 42.28 dB at ff_hot, where
+the loop still held. With the faulty ratio and the other parameters of
 the clean run at tt, the model's gain equation gives 39.966 dB times
 (1 + 2.0313)/(1 + 1.0005), a rise of 3.61 dB to 43.58 dB, which the transistors cannot
 reach because of the uncancelled current.
+
+Model against the transistors
+-----------------------------
+
+The clean-clone CI run of commit 039fef7 (``signoff run signoff/ingmir.toml``, extracted
+core, no mismatch) gave these figures. The model's 40 dB gain at 50 Hz differs from the
+transistors' by 0.0039 dB at tt, 0.0078 dB at ss_cold_cmhigh, 0.0076 dB at ss_cold_cmlow,
+0.0037 dB at ss_hot and 0.0055 dB at ff_hot. The terms that matter at that level are the
+buffers' loss into R1/2 and A3's loop. At ff_hot, the lowest buffer gain, each buffer's
+loop into R1/2 reads 107 at dc with a gain-bandwidth of 5.8 kHz, A3's loop 46 dB at 50 Hz,
+the copy ratios 0.9998 and the turn-round ratio 1.0009, and the model's transimpedance lies
+within 0.08 % of the one read by injecting a current at X. The model's noise equals the
+noise bench's to five figures (4.5301 uVrms at tt, 4.8149 uVrms at ss_hot), because both add
+the same resistor bodies to the same device spectra.
+
+Decoder timing
+--------------
+
+The decoder is three gates between pins that are static straps, so the flow times it
+against a virtual 100 ns clock with 10 ns input and output delays. In the same CI run the
+worst slack was the hold check at both corners, 20.51 ns at the slow Liberty and 20.18 ns at
+the fast one, with setup near 79 ns. Both corners are timed with the flow's one typical-RC
+extraction, not with a minimum and a maximum one, which is small beside those margins.
