@@ -56,7 +56,7 @@ layout-png: build/layout/ingmir_core.gds
 
 # the datasheet's tables and plots and the README's results table, from the last whole run
 datasheet-figures:
-	$(PYTHON_EXE) doc/datasheet_figures.py build/signoff/ingmir --readme README.md
+	python3 doc/datasheet_figures.py build/signoff/ingmir --readme README.md
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,8 +1,8 @@
 * ingmir model parameters, A3: turn-round ratio, loop gain and transimpedance, and the whole
 * amplifier's gain at 50 Hz
-* The model's command (model/bench.py) includes this body after the corner's header, the cells and
-* rig.sp, steady.sp, opguard.sp and electrodes.sp. The amplifier is wired as at the top level, with
-* a loop probe at XG and current injections at X and at the turn-round mirror input.
+* The model's command (model/bench.py) includes this body after the corner's header, the cells,
+* spice/ingmir.spice, rig.sp, steady.sp, opguard.sp and electrodes.sp, with a loop probe at XG and
+* current injections at X and at the turn-round mirror input.
 
 vcmac cmx cm dc 0 ac 0
 vdp ep cmx dc 0 ac 0
@@ -11,21 +11,8 @@ vdn en cmx dc 0 ac 0
 vg0 g0s 0 0
 vg1 g1s 0 {code1*vdd}
 
-* amplifier as at the top level
-xcore vdd 0 inp inn out1 out1 out2 out2 copy1 x ibias vcasp vcasn ingmir_core
-xa3 vdd 0 vref x xg out copy1 g0 g1 ibias vcasn ingmir_a3
-xbias vdd 0 ibias vcasp vcasn ingmir_bias
-cwinp inp 0 20f
-cwinn inn 0 20f
-cwcopy1 copy1 0 40f
-cwx x 0 40f
-cwout out 0 30f
-cwvref vref 0 30f
-cwibias ibias 0 60f
-cwvcasp vcasp 0 40f
-cwvcasn vcasn 0 30f
-cwg0 g0 0 20f
-cwg1 g1 0 20f
+* amplifier with its loops closed, A3's gate apart from X and the mirror input brought out
+xdut vdd 0 inp inn vref ibias g0 g1 out out1 out1 out2 out2 x xg copy1 ingmir_open
 
 * probe and injections
 vprobe3 xg x dc 0 ac 0

@@ -11,6 +11,8 @@ vdn en cmx dc 0 ac -0.5
 * core and bias
 xcore vdd 0 inpin innpin out1 fb1 out2 fb2 copy1 copy2 ibias vcasp vcasn ingmir_core
 xbias vdd 0 ibias vcasp vcasn ingmir_bias
+
+* wire loads of spice/ingmir.spice on the nets that this deck keeps
 cwinp inpin 0 20f
 cwinn innpin 0 20f
 cwibias ibias 0 60f

@@ -645,3 +645,52 @@ against a virtual 100 ns clock with 10 ns input and output delays. In the same C
 worst slack was the hold check at both corners, 20.51 ns at the slow Liberty and 20.18 ns at
 the fast one, with setup near 79 ns. Both corners are timed with the flow's one typical-RC
 extraction, not with a minimum and a maximum one, which is small beside those margins.
+
+Baseline wander that swamped the ECG record
+-------------------------------------------
+
+The first synthetic record kept the baseline z0 = 0.15·sin(2π·0.25 Hz·t) of the dynamical
+model in the model's own units. The P to T events move z by only about 0.1 in those units,
+so after the record was scaled to 2 mVpp the breathing wander was larger than the R wave. The
+baseline is now held at zero: the electrodes are AC coupled, and the record is there for
+the 50 Hz residue.
+
+Noise contributions left out of the sum
+---------------------------------------
+
+ngspice names a MOS device's noise ``onoise.m.PATH`` with components after a dot, but a
+resistor's ``onoise_PATH`` with ``_thermal`` and ``_1overf`` after an underscore. The first
+grouping read only the first form, so the leads, the load and the end resistances of every
+res_xhigh_po were dropped, and the check that the blocks add up to the output noise still
+passed because they came to less than its 1 % tolerance. Both forms are now read, the R2
+string's ends form a block of their own, and the tolerance is 0.1 %.
+
+Complex values in echo
+----------------------
+
+``echo "$&vector[0]"`` of an ac vector stops ngspice with "no such variable", and a vector of
+one point cannot be indexed. The model's decks assign each value with ``let`` and write it
+with ``print``, which gives ``name = real,imaginary``, and model/bench.py reads both parts.
+
+Delay cells on the decoder's ports
+----------------------------------
+
+The stock sky130hd flow buffered the decoder's ports with sky130_fd_sc_hd__clkdlybuf4s15_1
+delay cells. flow/config.mk sets ``BUFFER_PORTS_ARGS`` to sky130_fd_sc_hd__buf_2.
+
+Input admittance under rshunt
+-----------------------------
+
+``rshunt=1e12`` puts about 1 pS from every node to ground, the same order as the pins' own
+conductance at 50 Hz, so the real part of the input admittance says nothing about the
+circuit. The zin bench takes the input capacitance from the imaginary part.
+
+Model deck that repeated the top level
+--------------------------------------
+
+The first A3 deck of the model wired ingmir_core, ingmir_a3 and ingmir_bias again with a copy
+of the top level's wire loads, to reach the turn-round mirror's input. ingmir_open now brings
+that net out as COPY1, and the deck instantiates ingmir_open, so a change to the top level
+reaches the model too. ``signoff sim signoff/ingmir.toml model --corner tt`` (extracted core)
+gave the same figures before and after, a gain error of 0.0039 dB. The core deck keeps its
+own small top, because it holds the copy lines at VREF without A3.

@@ -10,6 +10,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ingmir_decoder.sv
 export SDC_FILE = $(FLOW_DESIGN_DIR)/constraint.sdc
 
+# about a dozen cells and eight signal pins, with room for the rails and the port buffers
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 

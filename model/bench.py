@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "core": ["benches/rig.sp", "benches/steady.sp", "benches/opguard.sp", "benches/electrodes.sp",
              "benches/model_core.sp"],
-    "a3": ["benches/rig.sp", "benches/steady.sp", "benches/opguard.sp", "benches/electrodes.sp",
-           "benches/model_a3.sp"],
+    "a3": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
+           "benches/electrodes.sp", "benches/model_a3.sp"],
     "noise": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
               "benches/model_noise.sp"],
 }

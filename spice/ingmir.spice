@@ -1,16 +1,17 @@
 * ingmir: top level with estimated wire loads
-* ingmir_open brings out the loop nodes for the stability bench, ingmir closes them
+* ingmir_open brings out the loop nodes for the stability bench and the turn-round mirror input
+* for the model, ingmir closes the loops
 
-.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG
-xcore VDD VSS INP INN OUT1 FB1 OUT2 FB2 copy1 X IBIAS vcasp vcasn ingmir_core
-xa3 VDD VSS VREF X XG OUT copy1 G0 G1 IBIAS vcasn ingmir_a3
+.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG COPY1
+xcore VDD VSS INP INN OUT1 FB1 OUT2 FB2 COPY1 X IBIAS vcasp vcasn ingmir_core
+xa3 VDD VSS VREF X XG OUT COPY1 G0 G1 IBIAS vcasn ingmir_a3
 xbias VDD VSS IBIAS vcasp vcasn ingmir_bias
 
 * wire loads, about 0.1 fF/um of metal 2 over the routes expected between blocks; the buffer
 * outputs and everything else inside the drawn core come from its extraction
 cwinp INP VSS 20f
 cwinn INN VSS 20f
-cwcopy1 copy1 VSS 40f
+cwcopy1 COPY1 VSS 40f
 cwx X VSS 40f
 cwout OUT VSS 30f
 cwvref VREF VSS 30f
@@ -22,5 +23,5 @@ cwg1 G1 VSS 20f
 .ends
 
 .subckt ingmir VDD VSS INP INN VREF IBIAS G0 G1 OUT
-xtop VDD VSS INP INN VREF IBIAS G0 G1 OUT out1 out1 out2 out2 x x ingmir_open
+xtop VDD VSS INP INN VREF IBIAS G0 G1 OUT out1 out1 out2 out2 x x copy1 ingmir_open
 .ends

@@ -1,13 +1,10 @@
 import math
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from model import bench, ecg
 from model import ingmir_model as model
 
-CASES = Path(__file__).parent / "cases"
 WIDE = 1e15
 
 
@@ -141,8 +138,33 @@ def test_missing_or_garbled_value_fails():
         bench.settled(bench.parse_values("settled = 0\n"), "settled")
 
 
+def noise_raw():
+    """an ngspice ascii raw noise plot of one core device and one bench resistor, gain 100
+
+    The device has 2e-10 V^2/Hz of white and 1.4e-9/f of flicker noise at the output, the
+    resistor 9e-10 V^2/Hz of white noise.
+    """
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise.m.xdut.xtop.xcore.x1.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xdut.xtop.xcore.x1.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise.m.xdut.xtop.xcore.x1.msky130_fd_pr__nfet_01v8.id",
+             "onoise_rload", "onoise_rload_thermal"]
+    lines = ["Title: * noise case", "Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 3", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate((1.0, 10.0, 100.0)):
+        white, flicker, load = 2e-10, 1.4e-9 / frequency, 9e-10
+        total = white + flicker + load
+        values = [frequency, math.sqrt(total) / 100, math.sqrt(total), math.sqrt(white + flicker),
+                  math.sqrt(flicker), math.sqrt(white), math.sqrt(load), math.sqrt(load)]
+        lines.append(f" {point}\t{values[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def test_noise_blocks_from_a_raw_file():
-    blocks = bench.noise_blocks(bench.parse_raw((CASES / "model_noise_small.raw").read_text()), band=(1.0, 100.0))
+    blocks = bench.noise_blocks(bench.parse_raw(noise_raw()), band=(1.0, 100.0))
     assert blocks["core"].white == pytest.approx(2e-14, rel=1e-6)
     assert blocks["core"].flicker == pytest.approx(1.4e-13, rel=1e-6)
     assert blocks["bench"].white == pytest.approx(9e-14, rel=1e-6)
@@ -150,7 +172,7 @@ def test_noise_blocks_from_a_raw_file():
 
 
 def test_truncated_raw_file_fails():
-    text = (CASES / "model_noise_small.raw").read_text()
+    text = noise_raw()
     with pytest.raises(bench.BenchError):
         bench.parse_raw(text[: len(text) // 2])
     with pytest.raises(bench.BenchError):
@@ -158,8 +180,8 @@ def test_truncated_raw_file_fails():
 
 
 def test_contributions_that_do_not_add_up_fail():
-    vectors = bench.parse_raw((CASES / "model_noise_small.raw").read_text())
-    vectors["onoise.rload"] = vectors["onoise.rload"] * 2
+    vectors = bench.parse_raw(noise_raw())
+    vectors["onoise_rload"] = vectors["onoise_rload"] * 2
     with pytest.raises(bench.BenchError):
         bench.noise_blocks(vectors, band=(1.0, 100.0))
 

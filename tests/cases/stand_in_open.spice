@@ -10,7 +10,8 @@
 *   outoff                 OUT - VREF at the operating point (V); off the rails the guard must refuse
 .include stand_in_taps.spice
 
-.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG
+.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG COPY1
+rcopy1 COPY1 VSS 1Meg
 rbias IBIAS VSS 1Meg
 xa3 VREF stand_in_taps
 rpd0 G0 VSS 1Meg
