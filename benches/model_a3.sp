@@ -12,7 +12,7 @@ vg0 g0s 0 0
 vg1 g1s 0 {code1*vdd}
 
 * amplifier with its loops closed, A3's gate apart from X and the mirror input brought out
-xdut vdd 0 inp inn vref ibias g0 g1 out out1 out1 out2 out2 x xg copy1 ingmir_open
+xdut vdd 0 inp inn vref ibias g0 g1 out out1 out1 out2 out2 x xg copy1 copy1 x ingmir_open
 
 * probe and injections
 vprobe3 xg x dc 0 ac 0

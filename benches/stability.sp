@@ -11,7 +11,7 @@ vdn en cm 0
 .param code0=0 code1=0
 vg0 g0s 0 {code0*vdd}
 vg1 g1s 0 {code1*vdd}
-xdut vdd 0 inp inn vref ibias g0 g1 out out1 fb1 out2 fb2 x xg copy1 ingmir_open
+xdut vdd 0 inp inn vref ibias g0 g1 out out1 fb1 out2 fb2 x xg copy1 copy1 x ingmir_open
 
 * loop probes
 vprobe1 fb1 out1 dc 0 ac 1

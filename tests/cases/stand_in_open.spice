@@ -10,8 +10,10 @@
 *   outoff                 OUT - VREF at the operating point (V); off the rails the guard must refuse
 .include stand_in_taps.spice
 
-.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG COPY1
+.subckt ingmir_open VDD VSS INP INN VREF IBIAS G0 G1 OUT OUT1 FB1 OUT2 FB2 X XG COPY1 MIRIN COPY2
 rcopy1 COPY1 VSS 1Meg
+rmirin MIRIN VSS 1Meg
+rcopy2 COPY2 VSS 1Meg
 rbias IBIAS VSS 1Meg
 xa3 VREF stand_in_taps
 rpd0 G0 VSS 1Meg
