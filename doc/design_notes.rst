@@ -220,7 +220,7 @@ CMRR led by each buffer's own rejection
 In the first cut the worst CMRR sample was the same seed at every corner, and at ss and
 0 C it lost 6.1 dB when the common mode fell from 1.0 to 0.8 V (sample 9: 85.46 dB at
 ss_cold_cmhigh, 79.37 dB at ss_cold_cmlow). The contributions of the device groups were
-measured on that sample with ``analysis/cmrr_contributions.py``. It reruns one sample's deck
+measured on that sample with ``analysis/contributions.py --figure cmrr``. It reruns one sample's deck
 from ``signoff sim signoff/ingmir.toml cmrr --corner CORNER --samples 20`` with the mismatch
 of every device outside one group shrunk a million times. The kit draws each device's
 threshold mismatch as AGAUSS(0,1,1)/sqrt(l·w·mult) and mult scales nothing else in its

@@ -5,7 +5,7 @@ import pytest
 from postrun import ROOT
 
 sys.path.insert(0, str(ROOT / "analysis"))
-import cmrr_contributions as contributions  # noqa: E402
+import contributions  # noqa: E402
 
 NETLIST = """.subckt ingmir_buffer VDD VSS INP FB
 XMN5A s1 INP tail tail sky130_fd_pr__nfet_01v8 L=20 W=12.5 nf=2 ad=1
@@ -50,3 +50,24 @@ def test_cmrr_from_the_log_in_both_orders(ad, acm, expected):
 def test_a_missing_or_garbled_log_fails(log):
     with pytest.raises(contributions.ContributionError):
         contributions.cmrr_db(log)
+
+
+@pytest.mark.parametrize("out, ref, expected", [(0.95, 0.9, 0.05), (0.85, 0.9, -0.05), (1.1, 0.9, 0.2)])
+def test_offset_keeps_its_sign(out, ref, expected):
+    log = f"out_settled         =  {out:e}\nref_settled         =  {ref:e}\n"
+    assert contributions.offset_v(log) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("log", ["out_settled = 0.9\n", "", "out_settled = 0.9\nref_settled = nan0x\n"])
+def test_a_missing_or_garbled_offset_log_fails(log):
+    with pytest.raises(contributions.ContributionError):
+        contributions.offset_v(log)
+
+
+def test_shares_of_offset_and_cmrr():
+    assert contributions.share("offset", -0.2, -0.05) == pytest.approx(0.25)
+    assert contributions.share("offset", 0.2, -0.05) == pytest.approx(-0.25)
+    assert contributions.share("cmrr", 80.0, 100.0) == pytest.approx(0.1)
+    assert contributions.share("cmrr", 100.0, 80.0) == pytest.approx(10.0)
+    with pytest.raises(contributions.ContributionError):
+        contributions.share("offset", 0.0, 0.1)

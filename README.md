@@ -192,10 +192,12 @@ list and calls `make test`. It needs a verdict from each configuration and fails
 SIGNOFF ERROR from either. It passes on SIGNOFF PASS, and on SIGNOFF OPEN while the open
 items stand on the pending list. The two runs take about 19 minutes on 8 cores.
 
-The share of each device group in one CMRR sample is measured by
-`python3 analysis/cmrr_contributions.py SAMPLE --spiceinit SPICE`, where SAMPLE is one
-sample's folder of a `signoff sim signoff/ingmir.toml cmrr --schematic` run and SPICE is
-that run's spice folder. It is a design analysis and does not run in CI.
+The share of each device group in one CMRR or offset sample is measured by
+`python3 analysis/contributions.py SAMPLE --figure cmrr|offset --spiceinit SPICE`, where SAMPLE
+is one sample's folder of a `signoff sim signoff/ingmir.toml cmrr --schematic` (or offset) run
+and SPICE is that run's spice folder. `python3 analysis/noise_groups.py RUN --spiceinit SPICE`
+splits the input noise of one noise-bench run folder by device group. Both are design analyses
+and do not run in CI.
 
 ## Tools
 
