@@ -26,7 +26,8 @@ BUFFER_PAIR_UPPER = ["XMN1A", "XMN1B", "XMN2A", "XMN2B"]
 BUFFER_LOAD_LOWER = ["XMP7", "XMP8", "XMP7A", "XMP7B", "XMP8A", "XMP8B"]
 BUFFER_LOAD_UPPER = ["XMP1", "XMP2", "XMP1A", "XMP1B", "XMP2A", "XMP2B"]
 BUFFER_DRIVE = ["XMP3A", "XMP3B", "XMP6A", "XMP6B", "XMP4A", "XMP4B", "XMP5A", "XMP5B"]
-BUFFER_SINK = ["XMN4", "XMN8", "XMN7"]
+BUFFER_SINK = ["XMN4", "XMN8", "XMN7", "XMN4A", "XMN4B", "XMN8A", "XMN8B", "XMN7A", "XMN7B"]
+BUFFER_TAIL = ["XMN3", "XMN3A", "XMN3B"]
 BUFFER_MILLER = ["XC1A", "XC1B", "XC1C", "XC1D", "XC1E", "XC1F", "XR1"]
 TURN_ROUND = ["XMN5", "XMN9", "XMN6", "XMN7", "XMN10", "XMN8"]
 A3_OTA = ["XMN1", "XMN2", "XR1", "XR2", "XMP1", "XMP2", "XMN3", "XR3", "XC1", "XMP3", "XMN4"]
@@ -37,7 +38,7 @@ GROUPS = {
         "input pairs, upper": [("ingmir_buffer", BUFFER_PAIR_UPPER)],
         "loads, lower": [("ingmir_buffer", BUFFER_LOAD_LOWER)],
         "loads, upper": [("ingmir_buffer", BUFFER_LOAD_UPPER)],
-        "tails": [("ingmir_buffer", ["XMN3"])],
+        "tails": [("ingmir_buffer", BUFFER_TAIL)],
         "drivers and copies": [("ingmir_buffer", BUFFER_DRIVE)],
         "sinks": [("ingmir_buffer", BUFFER_SINK)],
         "miller capacitors": [("ingmir_buffer", BUFFER_MILLER)],
@@ -46,7 +47,7 @@ GROUPS = {
     "offset": {
         "input pairs": [("ingmir_buffer", BUFFER_PAIR_LOWER + BUFFER_PAIR_UPPER)],
         "loads": [("ingmir_buffer", BUFFER_LOAD_LOWER + BUFFER_LOAD_UPPER)],
-        "tails": [("ingmir_buffer", ["XMN3"])],
+        "tails": [("ingmir_buffer", BUFFER_TAIL)],
         "drivers and copies": [("ingmir_buffer", BUFFER_DRIVE)],
         "sinks": [("ingmir_buffer", BUFFER_SINK)],
         "turn-round mirror": [("ingmir_a3_ota", TURN_ROUND)],

@@ -560,12 +560,18 @@ by the end of the 3 ms ramp. The noise figure moved by less than 0.01 %. The cop
 measured in a 1 Hz ac run, and ``signoff sim signoff/ingmir.toml noise --corner tt`` prints
 2.1167 Mohm.
 
-Resistor sizes that LVS does not compare
-----------------------------------------
+Resistor sizes in LVS
+---------------------
 
-signoff's LVS compares transistor sizes but not resistor bodies, so a length changed in the
-leaves and not in layout/ingmir_core.tcl would still match. tests/test_layout_sizes.py holds
-the script's R1, nulling resistor and MIM unit sizes to the leaves.
+An earlier note here said that signoff's LVS compares transistor sizes but not resistor
+bodies, and tests/test_layout_sizes.py held the layout script's R1, nulling resistor and MIM
+sizes to the leaves. That was wrong: signoff's LVS compares the W and L of every resistor as
+well, within 1%, so a resistor drawn at another size than its leaf fails LVS in
+``signoff run signoff/ingmir_core.toml``. The test repeated that check in a weaker form
+(it read the script's size table, not the extraction) and has been removed. A copy of the
+committed tree with only the leaf's nulling resistor lengthened to L=100 failed
+``signoff run signoff/ingmir_core.toml --only lvs`` with "xa1/XR1 is res_xhigh_po W=0.69 L=100
+in the schematic and W=0.69 L=88.9 in the layout", and likewise for xa2.
 
 Noise band that stopped at 140.9 Hz
 -----------------------------------
