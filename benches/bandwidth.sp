@@ -13,8 +13,9 @@ vg1 g1s 0 {code1*vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
-* each code's operating point is checked with op_ok (opguard.sp) before its figure is printed;
-* the flags are kept as variables, because ngspice does not number the op plots in order.
+* each code's operating point is checked with the guard (opguard.sp) before its
+* figure is printed; the flags are kept as variables, because ngspice does not number the op plots
+* in order.
 * The operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
 * again by source stepping, then both ways with steps four times shorter, and the ac analyses that
 * follow repeat the method that held.
@@ -25,7 +26,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
     end
   end
@@ -47,7 +48,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
     end
   end
@@ -70,7 +71,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
     end
   end

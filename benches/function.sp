@@ -18,8 +18,9 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 .control
 * the data file is written only when the averages over each code's window (the windows the
 * post script reads, set in signoff/ingmir.toml) pass op_ok (opguard.sp): a false state at one
-* code that a later code leaves would otherwise go unseen
-save v(out) v(vref) v(inp) v(inn) v(xdut.x) v(vdd) i(vdd)
+* code that a later code leaves would otherwise go unseen. op_live and op_follow hold over the
+* whole of the four windows.
+save v(out) v(vref) v(inp) v(inn) v(xdut.x) v(vdd) i(vdd) v(xdut.out1) v(xdut.out2)
 * a run that ends off the guard is run once more with steps ten times shorter: the kit's
 * res_xhigh_po trap (design notes) depends on the time step, a state of the circuit does not
 set settled = 0
@@ -27,6 +28,10 @@ foreach maxstep 25u 2.5u
   if $settled eq 0
     tran 25u 320m 0 $maxstep uic
     meas tran drawn avg i(vdd) from=30m to=320m
+    meas tran out1_settled avg v(xdut.out1) from=30m to=320m
+    meas tran inp_settled avg v(inp) from=30m to=320m
+    meas tran out2_settled avg v(xdut.out2) from=30m to=320m
+    meas tran inn_settled avg v(inn) from=30m to=320m
     meas tran x00 avg v(xdut.x) from=30m to=80m
     meas tran ref00 avg v(vref) from=30m to=80m
     meas tran vdd00 avg v(vdd) from=30m to=80m
@@ -47,7 +52,8 @@ foreach maxstep 25u 2.5u
     let ok01 = op_ok(x01, ref01, vdd01, out01)
     let ok10 = op_ok(x10, ref10, vdd10, out10)
     let ok11 = op_ok(x11, ref11, vdd11, out11)
-    let ok = ok00 and ok01 and ok10 and ok11 and op_live(-drawn)
+    let follow = op_follow(out1_settled, inp_settled, out2_settled, inn_settled)
+    let ok = ok00 and ok01 and ok10 and ok11 and op_live(-drawn) and follow
     set settled = "$&ok"
   end
 end
@@ -57,7 +63,7 @@ let vout = v(out) - v(vref)
 if $settled
   wrdata function.dat vin vout
 else
-  echo "settled state off at one code: X not at VREF or OUT outside the rails, no data file written"
+  echo "settled state off the guard, no data file written"
 end
 .endc
 .end

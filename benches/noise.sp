@@ -22,7 +22,7 @@ xr2copy3 r2b r2c 0 ingmir_r2_segment
 xr2copy4 r2c 0 0 ingmir_r2_segment
 
 .control
-* the figure is printed only when the operating point passes op_ok (opguard.sp)
+* the figure is printed only when the operating point passes the guard (opguard.sp)
 * the operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
 * again by source stepping, then both ways with steps four times shorter, and the noise analysis
 * that follows repeats the method that held
@@ -33,7 +33,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
     end
   end

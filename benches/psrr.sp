@@ -12,7 +12,7 @@ vg1 g1s 0 {vdd}
 xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
-* the figures are printed only when the operating point passes op_ok (opguard.sp)
+* the figures are printed only when the operating point passes the guard (opguard.sp)
 * the operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
 * again by source stepping, then both ways with steps four times shorter, and the ac analyses that
 * follow repeat the method that held
@@ -23,7 +23,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
     end
   end

@@ -9,17 +9,19 @@ import subprocess
 import numpy as np
 import pytest
 
-from postrun import ROOT
+from postrun import ROOT, run_script
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-CLOSED = dict(f28=5e3, f34=2e3, f40=10e3, xoff=0, xearly=0, outoff=0, idd=0)
+CLOSED = dict(gain=10, cmgain=0, f28=5e3, f34=2e3, f40=10e3, xoff=0, xearly=0, outoff=0, idd=0, bufoff=0)
 RIG_BIAS_UA = 0.1  # the rig's IBIAS source is fed from VDD
-OPEN = dict(a0=1000, f1=100, fcm2=80e3, fdm2=300e3, f28=60e3, f34=150e3, f40=400e3,
-            g28=1, g34=1, g40=1, outoff=0)
+# the gates' load pole, 1/(2 pi zout cgate), sits at 10 GHz unless a test moves it
+OPEN = dict(a0=1000, f1=100, fcm2=80e3, fdm2=300e3, f28=60e3, f34=150e3, f40=400e3, f11=400e3,
+            g28=1, g34=1, g40=1, g11=1, zout=1e3, cgate=1.59155e-14, outoff=0, bufoff=0)
+LOOPS = ["--group", "buffer", "cm", "dm", "--group", "tia", "00", "01", "10", "11"]
 
 
-def bench_deck(bench, stand_in, params):
+def bench_deck(bench, stand_in, params, guard="opguard.sp"):
     """The bench deck with the amplifier replaced by a stand-in and the rig's parameters set."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     deck = [lines[0], ".param vdd=1.8 vcm=0.9",
@@ -29,6 +31,11 @@ def bench_deck(bench, stand_in, params):
         if line.startswith(".include ../spice/ingmir.spice"):
             line = f".include {ROOT / 'tests' / 'cases' / stand_in}"
             replaced += 1
+        elif line.startswith(".include ../build/"):
+            # blocks that stay schematic in the core's own configuration; the stand-in is all of them
+            continue
+        elif line.startswith(".include opguard.sp"):
+            line = f".include {guard}"
         elif line.startswith(".include "):
             line = f".include {ROOT / 'benches' / line.split()[1]}"
         deck.append(line)
@@ -36,8 +43,22 @@ def bench_deck(bench, stand_in, params):
     return "\n".join(deck) + "\n"
 
 
-def run_bench(tmp_path, bench, stand_in, params):
-    (tmp_path / "run.sp").write_text(bench_deck(bench, stand_in, params))
+def guard_without_follow(folder):
+    """The guard as it stood before op_follow: a copy whose op_follow always holds."""
+    text = (ROOT / "benches" / "opguard.sp").read_text()
+    # ngspice 45 crashed on the bandwidth deck when the body was the bare constant 1
+    lines = [re.sub(r"^define op_follow\(out1, in1, out2, in2\) .*$",
+                    "define op_follow(out1, in1, out2, in2) abs(out1 - in1) ge 0 and abs(out2 - in2) ge 0", line)
+             for line in text.splitlines()]
+    assert lines != text.splitlines(), "opguard.sp defines no op_follow"
+    path = folder / "old_guard.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_bench(tmp_path, bench, stand_in, params, guard=None):
+    guard = guard or ROOT / "benches" / "opguard.sp"
+    (tmp_path / "run.sp").write_text(bench_deck(bench, stand_in, params, guard))
     spice = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert spice.returncode == 0, spice.stdout + spice.stderr
     found = {}
@@ -48,15 +69,28 @@ def run_bench(tmp_path, bench, stand_in, params):
     return found
 
 
-def two_pole_margin(a0, f1, f2):
-    """Phase margin in degrees of a0 / ((1 + j f/f1) (1 + j f/f2)), by bisection on |loop| = 1."""
+def pole_margins(a0, *poles):
+    """Phase and gain margin of a0 / prod(1 + j f/p), by bisection on |loop| = 1 and on its phase."""
     def loop(f):
-        return a0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
-    low, high = f1, 1e9
-    for _ in range(200):
-        middle = np.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    return 180 + np.degrees(np.angle(loop(low)))
+        return a0 / np.prod([1 + 1j * f / pole for pole in poles])
+
+    def bisect(above):
+        low, high = poles[0], 1e12
+        for _ in range(200):
+            middle = np.sqrt(low * high)
+            low, high = (middle, high) if above(middle) else (low, middle)
+        return low
+
+    unity = bisect(lambda f: abs(loop(f)) > 1)
+    phase_margin = 180 + np.degrees(np.angle(loop(unity)))
+    if len(poles) < 3:
+        return phase_margin, None
+    turn = bisect(lambda f: sum(np.arctan(f / pole) for pole in poles) < np.pi)
+    return phase_margin, -20 * np.log10(abs(loop(turn)))
+
+
+def two_pole_margin(a0, f1, f2):
+    return pole_margins(a0, f1, f2)[0]
 
 
 def closed(bench, tmp_path, **changes):
@@ -68,7 +102,15 @@ def bandwidth(tmp_path, **changes):
 
 
 def stability(tmp_path, **changes):
-    return run_bench(tmp_path, "stability", "stand_in_open.spice", {**OPEN, **changes})
+    """The stability bench and its post script on the stand-in; figures the script could not give are absent."""
+    run_bench(tmp_path, "stability", "stand_in_open.spice", {**OPEN, **changes})
+    post = run_script("loop.py", tmp_path, "--dir", str(tmp_path), *LOOPS)
+    found = {}
+    for line in post.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
 
 
 @pytest.mark.parametrize("poles", [(5e3, 2e3, 10e3), (2e3, 10e3, 5e3), (10e3, 5e3, 2e3)])
@@ -99,19 +141,34 @@ def test_stability_reports_the_worse_buffer_loop(tmp_path, poles):
     found = stability(tmp_path, fcm2=fcm2, fdm2=fdm2)
     expected_cm = two_pole_margin(OPEN["a0"], OPEN["f1"], fcm2)
     expected_dm = two_pole_margin(OPEN["a0"], OPEN["f1"], fdm2)
-    assert found["pm_buffer_cm_deg"] == pytest.approx(expected_cm, abs=1)
-    assert found["pm_buffer_dm_deg"] == pytest.approx(expected_dm, abs=1)
-    assert found["pm_buffer_deg"] == pytest.approx(min(expected_cm, expected_dm), abs=1)
+    assert found["pm_buffer_cm_deg"] == pytest.approx(expected_cm, abs=0.5)
+    assert found["pm_buffer_dm_deg"] == pytest.approx(expected_dm, abs=0.5)
+    assert found["pm_buffer_deg"] == pytest.approx(min(expected_cm, expected_dm), abs=0.5)
 
 
-@pytest.mark.parametrize("poles", [(60e3, 150e3, 400e3), (400e3, 60e3, 150e3), (400e3, 150e3, 60e3)])
+@pytest.mark.parametrize("poles", [(60e3, 150e3, 400e3, 300e3), (400e3, 60e3, 150e3, 300e3),
+                                   (400e3, 150e3, 60e3, 300e3), (400e3, 300e3, 150e3, 60e3)])
 def test_stability_reports_the_worst_a3_code(tmp_path, poles):
-    f28, f34, f40 = poles
-    found = stability(tmp_path, f28=f28, f34=f34, f40=f40)
+    f28, f34, f40, f11 = poles
+    found = stability(tmp_path, f28=f28, f34=f34, f40=f40, f11=f11)
     expected = [two_pole_margin(OPEN["a0"], OPEN["f1"], pole) for pole in poles]
-    for name, margin in zip(("pm_tia_28_deg", "pm_tia_34_deg", "pm_tia_40_deg"), expected):
-        assert found[name] == pytest.approx(margin, abs=1)
-    assert found["pm_tia_deg"] == pytest.approx(min(expected), abs=1)
+    for code, margin in zip(("00", "01", "10", "11"), expected):
+        assert found[f"pm_tia_{code}_deg"] == pytest.approx(margin, abs=0.5)
+    assert found["pm_tia_deg"] == pytest.approx(min(expected), abs=0.5)
+
+
+@pytest.mark.parametrize("load_pole", [150e3, 1e6])
+def test_stability_finds_the_loop_that_the_gate_loads(tmp_path, load_pole):
+    # the gate's capacitance behind the driving node's resistance adds a pole to the true loop,
+    # which a voltage probe alone misses; both margins come from three poles
+    cgate = 1 / (2 * np.pi * OPEN["zout"] * load_pole)
+    found = stability(tmp_path, cgate=cgate)
+    for group, name, second in [("buffer", "cm", OPEN["fcm2"]), ("buffer", "dm", OPEN["fdm2"]),
+                                ("tia", "00", OPEN["f28"]), ("tia", "10", OPEN["f40"])]:
+        phase_margin, gain_margin = pole_margins(OPEN["a0"], OPEN["f1"], second, load_pole)
+        assert phase_margin < two_pole_margin(OPEN["a0"], OPEN["f1"], second) - 2
+        assert found[f"pm_{group}_{name}_deg"] == pytest.approx(phase_margin, abs=0.5)
+        assert found[f"gm_{group}_{name}_db"] == pytest.approx(gain_margin, abs=0.2)
 
 
 def test_stability_prints_no_figure_when_out_is_off_the_rails(tmp_path):
@@ -119,10 +176,17 @@ def test_stability_prints_no_figure_when_out_is_off_the_rails(tmp_path):
     assert "pm_buffer_deg" not in found and "pm_tia_deg" not in found
 
 
+def test_stability_prints_no_figure_when_the_buffers_do_not_follow(tmp_path):
+    found = stability(tmp_path, bufoff=0.1)
+    assert "pm_buffer_deg" not in found and "pm_tia_deg" not in found
+    assert "pm_buffer_deg" in stability(tmp_path, bufoff=0.04)
+
+
 def test_stability_prints_no_figure_when_one_loop_never_crosses_0_db(tmp_path):
     found = stability(tmp_path, g34=1e-4)
-    assert "pm_tia_28_deg" in found and "pm_tia_40_deg" in found
-    assert "pm_buffer_deg" not in found and "pm_tia_deg" not in found
+    assert "pm_tia_00_deg" in found and "pm_tia_10_deg" in found
+    assert "pm_tia_01_deg" not in found
+    assert "pm_buffer_deg" in found and "pm_tia_deg" not in found
 
 
 @pytest.mark.parametrize("outoff", [0.12, -0.12])
@@ -166,3 +230,51 @@ def test_gain_reports_the_flat_gain_in_db(tmp_path):
 
 def test_gain_prints_no_figure_when_x_is_off_vref(tmp_path):
     assert "gain_db" not in closed("gain", tmp_path, xoff=-0.2)
+
+
+# a dead buffer leaves its output far from its input with X, OUT and the supply current in range
+DEAD_BUFFER = 0.3
+FIGURE_OF = {"gain": "gain_db", "offset": "offset_v", "idd": "idd_ua", "bandwidth": "bw_min_hz",
+             "cmrr": "cmrr_db"}
+
+
+def guarded(bench, tmp_path, guard=None, **changes):
+    if bench == "cmrr":
+        changes = {"gain": 100, "cmgain": 1e-3, **changes}
+    return run_bench(tmp_path, bench, "stand_in_closed.spice", {**CLOSED, **changes}, guard)
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURE_OF))
+def test_figure_refused_when_a_buffer_is_dead(tmp_path, bench):
+    figure = FIGURE_OF[bench]
+    old_guard = guard_without_follow(tmp_path)
+    assert figure in guarded(bench, tmp_path, old_guard, bufoff=DEAD_BUFFER)
+    assert figure not in guarded(bench, tmp_path, bufoff=DEAD_BUFFER)
+    assert figure not in guarded(bench, tmp_path, bufoff=-0.06)
+    assert figure in guarded(bench, tmp_path, bufoff=-0.04)
+
+
+@pytest.mark.parametrize("bench", ["thd", "function"])
+def test_transient_data_file_refused_when_a_buffer_is_dead(tmp_path, bench):
+    old, new = tmp_path / "old", tmp_path / "new"
+    old.mkdir()
+    new.mkdir()
+    run_bench(old, bench, "stand_in_closed.spice", {**CLOSED, "bufoff": DEAD_BUFFER}, guard_without_follow(old))
+    closed(bench, new, bufoff=DEAD_BUFFER)
+    assert (old / f"{bench}.dat").exists()
+    assert not (new / f"{bench}.dat").exists()
+
+
+@pytest.mark.parametrize("gain_db", [39.2, 40.0, 40.8])
+def test_cmrr_reports_the_rejection_near_the_nominal_gain(tmp_path, gain_db):
+    gain = 10 ** (gain_db / 20)
+    found = guarded("cmrr", tmp_path, gain=gain, cmgain=2e-3)
+    assert found["differential_gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert found["cmrr_db"] == pytest.approx(20 * np.log10(gain / 2e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("gain_db", [38.8, 41.2, 28.0])
+def test_cmrr_prints_no_figure_off_the_nominal_gain(tmp_path, gain_db):
+    found = guarded("cmrr", tmp_path, gain=10 ** (gain_db / 20), cmgain=2e-3)
+    assert found["differential_gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert "cmrr_db" not in found
