@@ -36,6 +36,7 @@ ac dec 20 10 1meg
 meas ac flat28 find vdb(out) at=10
 let edge28 = flat28 - 3
 meas ac bw28 when vdb(out)=edge28 fall=1
+set bw28_hz = "$&bw28"
 if $ok28
   wrdata bandwidth_code00.dat vdb(out)
 end
@@ -58,6 +59,7 @@ ac dec 20 10 1meg
 meas ac flat34 find vdb(out) at=10
 let edge34 = flat34 - 3
 meas ac bw34 when vdb(out)=edge34 fall=1
+set bw34_hz = "$&bw34"
 if $ok34
   wrdata bandwidth_code01.dat vdb(out)
 end
@@ -81,18 +83,21 @@ ac dec 20 10 1meg
 meas ac flat40 find vdb(out) at=10
 let edge40 = flat40 - 3
 meas ac bw40 when vdb(out)=edge40 fall=1
+set bw40_hz = "$&bw40"
 if $ok40
   wrdata bandwidth_code10.dat vdb(out)
 end
 
-compose bws values $&ac1.bw28 $&ac2.bw34 $&ac3.bw40
+* the ac plots are not numbered in order after an operating point found on a retry, so the
+* figures are carried in variables
+compose bws values $bw28_hz $bw34_hz $bw40_hz
 * a measurement that failed drops out of compose, so all three codes must be there
 let complete = length(bws) eq 3
 let lowest = vecmin(bws)
-let ratio = ac3.bw40/ac1.bw28
-echo "bw_28db_hz = $&ac1.bw28"
-echo "bw_34db_hz = $&ac2.bw34"
-echo "bw_40db_hz = $&ac3.bw40"
+let ratio = bws[2]/bws[0]
+echo "bw_28db_hz = $bw28_hz"
+echo "bw_34db_hz = $bw34_hz"
+echo "bw_40db_hz = $bw40_hz"
 if $ok28 and $ok34 and $ok40 and complete
   echo "bw_min_hz = $&lowest"
   echo "bw_ratio = $&ratio"
