@@ -30,14 +30,17 @@ xswcopy r2d vrefs vdd 0 vdd 0 ingmir_tgate
 .control
 * the turn-round ratio is read at code 00, where 0.5 uA of copy imbalance moves OUT by only
 * 0.27 V, so a ratio slip still leaves a working loop to measure it in
+* every analysis repeats the ramp of the operating point, and the R2 copy makes each ramp slow,
+* so the first ramp takes steps ten times the other benches' 2 us (41 s for the deck at tt
+* against 121 s); a state off the guard is sought again with their steps
 set settled = 0
-foreach step 2u 0.5u
+foreach step 20u 2u 0.5u
   foreach sourcestep 0 1
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(out1), v(inp), v(out2), v(inn))
       set settled = "$&ok"
     end
   end
@@ -55,13 +58,13 @@ print code00_out_per_mirror
 
 alterparam code1=1
 set settled = 0
-foreach step 2u 0.5u
+foreach step 20u 2u 0.5u
   foreach sourcestep 0 1
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(out1), v(inp), v(out2), v(inn))
       set settled = "$&ok"
     end
   end

@@ -41,7 +41,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = abs(v(out1) - v(inpin)) lt 0.1 and abs(v(out2) - v(innpin)) lt 0.1 and op_live(-i(vdd))
+      let ok = op_follow(v(out1), v(inpin), v(out2), v(innpin)) and op_live(-i(vdd))
       set settled = "$&ok"
     end
   end

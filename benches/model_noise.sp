@@ -18,7 +18,7 @@ foreach step 2u 0.5u
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
-      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd))
+      let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
     end
   end

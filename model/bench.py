@@ -22,7 +22,11 @@ DECKS = {
            "benches/electrodes.sp", "benches/model_a3.sp"],
     "noise": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
               "benches/model_noise.sp"],
+    "sample": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
+               "benches/electrodes.sp", "benches/model_sample.sp"],
 }
+NOMINAL = ("core", "a3", "noise")
+CMRR_LIMIT_DB = 76.0
 NOISE_GROUPS = (
     ("core", re.compile(r"\.xcore\.")),
     ("turn_round", re.compile(r"\.xa3\.xota\.xmn(5|6|7|8|9|10)\b")),
@@ -176,35 +180,19 @@ def parameters(core, a3, noise, temperature):
                          copy2=(-copy2 / current).real, turn_round=(-per_mirror / per_x).real,
                          buffer1=buffer1, buffer2=buffer2, a3=a3_loop, common1=common1, common2=common2)
 
-    # common-mode run: pin admittances, then what the buffers and copies do beyond their gains
-    c_out1, c_out2, c_inp, c_inn, i_inp, i_inn, c_copy1, c_copy2 = need(
-        core, "common_out1", "common_out2", "common_inp", "common_inn", "common_current_inp",
-        "common_current_inn", "common_copy1", "common_copy2")
-    p.admittance_inp = i_inp / c_inp
-    p.admittance_inn = i_inn / c_inn
-    b1 = model.follower(common1(50.0))
-    b2 = model.follower(common2(50.0))
-    differential = (model.follower(buffer1(50.0)) + model.follower(buffer2(50.0))) / 2
-    p.buffer_rejection = ((c_out1 - c_out2) - (b1 * c_inp - b2 * c_inn)) / differential
-    cm_current = (c_out1 - c_out2) / r1
-    excess = (c_copy2 + p.copy2 * cm_current) - p.turn_round * (c_copy1 - p.copy1 * cm_current)
-    p.copy_rejection = -excess / model.transconductance(p)
+    common_mode(p, core)
     p.noise = noise
     return p
 
 
-def figures(p, a3, record):
-    amplifier_out, amplifier_source, common_out, per_x = need(
-        a3, "amplifier_out", "amplifier_source", "amplifier_common_out", "code10_out_per_x")
+def figures(p, a3):
+    amplifier_out, amplifier_source, per_x = need(a3, "amplifier_out", "amplifier_source", "code10_out_per_x")
     transistor_gain = abs(amplifier_out / amplifier_source)
     model_gain = abs(model.gain(p))
-    errors = model.common_mode_errors(p)
     result = {
         "gain_error_db": abs(20 * math.log10(model_gain / transistor_gain)),
         "model_gain_db": 20 * math.log10(model_gain),
         "transistor_gain_db": 20 * math.log10(transistor_gain),
-        "model_cmrr_db": model.cmrr_db(p),
-        "transistor_cmrr_db": 20 * math.log10(transistor_gain / abs(common_out)),
         "model_noise_uv": model.noise_uv(p),
         "copy1_ratio": p.copy1,
         "copy2_ratio": p.copy2,
@@ -221,10 +209,91 @@ def figures(p, a3, record):
         "r2_40db_kohm": p.r2 / 1e3,
         "cin_inp_pf": abs(p.admittance_inp) / (2 * math.pi * 50) * 1e12,
         "cin_inn_pf": abs(p.admittance_inn) / (2 * math.pi * 50) * 1e12,
-        "ecg_residue_nv": 1e3 * record["residue_uv"],
-        "ecg_snr_db": record["snr_db"],
     }
-    for term, value in errors.items():
+    return result
+
+
+def a3_transimpedances(out, copy1, copy2, injected_out, injected_copy1, injected_copy2, injection):
+    """OUT per ampere into X and into the mirror input, from two runs with both currents read
+
+    OUT = into_x * (current into X) + into_mirror * (current into the mirror input), first with the
+    differential input alone, then with a known current added at the mirror input.
+    """
+    matrix = np.array([[copy2, copy1], [injected_copy2, injected_copy1 + injection]], dtype=complex)
+    if not abs(np.linalg.det(matrix)) > 1e-6 * abs(copy1) * abs(injection):
+        raise BenchError("the injection run does not separate A3's two inputs")
+    into_x, into_mirror = np.linalg.solve(matrix, np.array([out, injected_out], dtype=complex))
+    return complex(into_x), complex(into_mirror)
+
+
+def sample_parameters(values, noise, temperature):
+    """the model's parameters that vary with a mismatch sample, read on the whole amplifier"""
+    settled(values, "settled")
+    # R1 is read on a kit copy with a mismatch draw of its own, which both copy ratios carry; it
+    # cancels in the common-mode error, where R1 divides the buffers' difference and the gain alike
+    r1, = (value.real for value in need(values, "resistor_r1"))
+    out1, out2, copy1, copy2 = need(values, "differential_out1", "differential_out2",
+                                    "differential_copy1", "differential_copy2")
+    current = (out1 - out2) / r1
+    middle = need(values, "loop_frequency_mid")[0].real
+    buffer1 = model.Loop.from_points(*need(values, "loop_a1_low", "loop_a1_mid"), middle)
+    buffer2 = model.Loop.from_points(*need(values, "loop_a2_low", "loop_a2_mid"), middle)
+    common1 = model.Loop.from_points(*need(values, "common_a1_low", "common_a1_mid"), middle)
+    common2 = model.Loop.from_points(*need(values, "common_a2_low", "common_a2_mid"), middle)
+    into_x, into_mirror = a3_transimpedances(
+        need(values, "amplifier_out")[0], copy1, copy2,
+        *need(values, "injection_out", "injection_copy1", "injection_copy2"),
+        need(values, "injection_current")[0].real)
+
+    # R2 is taken as A3's transimpedance from X, which its loop gain keeps within 0.1 %; it only
+    # refers R2's own noise to the input. A3's loop is not read on a sample.
+    p = model.Parameters(temperature=temperature, r1=r1, r2=abs(into_x), copy1=(copy1 / current).real,
+                         copy2=(-copy2 / current).real, turn_round=(-into_mirror / into_x).real,
+                         buffer1=buffer1, buffer2=buffer2, a3=None, common1=common1, common2=common2)
+    common_mode(p, values)
+    p.noise = noise
+    return p, into_x
+
+
+def common_mode(p, values):
+    """pin admittances, and what the buffers and copies do in common mode beyond their gains"""
+    c_out1, c_out2, c_inp, c_inn, i_inp, i_inn, c_copy1, c_copy2 = need(
+        values, "common_out1", "common_out2", "common_inp", "common_inn", "common_current_inp",
+        "common_current_inn", "common_copy1", "common_copy2")
+    p.admittance_inp = i_inp / c_inp
+    p.admittance_inn = i_inn / c_inn
+    b1 = model.follower(p.common1(50.0))
+    b2 = model.follower(p.common2(50.0))
+    differential = (model.follower(p.buffer1(50.0)) + model.follower(p.buffer2(50.0))) / 2
+    p.buffer_rejection = ((c_out1 - c_out2) - (b1 * c_inp - b2 * c_inn)) / differential
+    cm_current = (c_out1 - c_out2) / p.r1
+    excess = (c_copy2 + p.copy2 * cm_current) - p.turn_round * (c_copy1 - p.copy1 * cm_current)
+    p.copy_rejection = -excess / model.transconductance(p)
+
+
+def sample_figures(p, values, disturbance):
+    """the model's common-mode error on one sample against the transistors' in the same run"""
+    out, source, common_out = need(values, "amplifier_out", "amplifier_source", "amplifier_common_out")
+    transistor_error = common_out / (out / source)
+    model_error = model.common_mode_error(p)
+    if transistor_error == 0 or model_error == 0:
+        raise BenchError("a common-mode error of exactly zero")
+    result = {
+        "model_cmrr_db": -20 * math.log10(abs(model_error)),
+        "transistor_cmrr_db": -20 * math.log10(abs(transistor_error)),
+        "cmrr_error_fraction": model.agreement(model_error, transistor_error, CMRR_LIMIT_DB),
+        "copy1_ratio": p.copy1,
+        "copy2_ratio": p.copy2,
+        "turn_round_ratio": p.turn_round,
+        "buffer1_dc_gain_db": 20 * math.log10(p.buffer1.dc_gain),
+        "buffer2_dc_gain_db": 20 * math.log10(p.buffer2.dc_gain),
+        "buffer1_common_dc_gain_db": 20 * math.log10(p.common1.dc_gain),
+        "buffer2_common_dc_gain_db": 20 * math.log10(p.common2.dc_gain),
+        "sample_noise_uv": model.noise_uv(p),
+        "ecg_residue_nv": 1e3 * disturbance["residue_uv"],
+        "ecg_snr_db": disturbance["snr_db"],
+    }
+    for term, value in model.common_mode_errors(p).items():
         result[f"cmrr_{term}_db"] = math.inf if value == 0 else -20 * math.log10(abs(value))
     return result
 
@@ -240,10 +309,37 @@ def write_record(folder, record):
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
+    if "SIGNOFF_SEED" not in os.environ:
+        missing.append("SIGNOFF_SEED")
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
+    seed = os.environ["SIGNOFF_SEED"].strip()
+    if seed and not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED is {seed!r}, neither empty nor a sample number")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]), seed)
+
+
+def run_decks(names, folder, header, netlist):
+    """each deck's log, with the failures of those that failed"""
+    with concurrent.futures.ThreadPoolExecutor(len(names)) as pool:
+        runs = {name: pool.submit(run_deck, name, folder, header, netlist) for name in names}
+    logs, failures = {}, []
+    for name, run in runs.items():
+        try:
+            logs[name] = run.result()
+        except BenchError as error:
+            failures.append(str(error))
+            log = folder / f"{name}.log"
+            logs[name] = log.read_text(errors="replace") if log.exists() else ""
+    return logs, failures
+
+
+def read_noise(folder, name):
+    raw = folder / name
+    if not raw.exists():
+        raise BenchError(f"no noise raw file {name}")
+    return noise_blocks(parse_raw(raw.read_text()))
 
 
 def partial_figures(core, a3):
@@ -267,43 +363,55 @@ def partial_figures(core, a3):
     return found
 
 
+def nominal(folder, header, netlist, temperature):
+    """every deck on the circuit without mismatch: the gain against the transistors, the noise"""
+    logs, failures = run_decks(NOMINAL, folder, header, netlist)
+    core, a3, noise = (parse_values(logs[name]) for name in NOMINAL)
+    try:
+        if failures:
+            raise BenchError("; ".join(failures))
+        settled(noise, "settled")
+        p = parameters(core, a3, read_noise(folder, "model_noise.raw"), temperature)
+        time, trace = ecg_source.synthesise()
+        record = model.record(p, trace, 1 / (time[1] - time[0]))
+        result = figures(p, a3)
+        write_record(folder, record)
+        (folder / "parameters.json").write_text(json.dumps(
+            {"figures": result, "noise": {name: vars(block) for name, block in p.noise.items()}}, indent=1))
+    except (BenchError, ValueError):
+        for name, value in partial_figures(core, a3).items():
+            print(f"read before the failure: {name} {value:.6g}", file=sys.stderr)
+        raise
+    return result
+
+
+def sample(folder, header, netlist, temperature):
+    """the short deck on one mismatch sample: the common-mode error against the transistors'"""
+    logs, failures = run_decks(["sample"], folder, header, netlist)
+    if failures:
+        raise BenchError("; ".join(failures))
+    values = parse_values(logs["sample"])
+
+    # the electrode leads are the bench's, so their noise stays out of the model's blocks
+    blocks = read_noise(folder, "model_sample_noise.raw")
+    blocks.pop("bench", None)
+    p, into_x = sample_parameters(values, blocks, temperature)
+    time, trace = ecg_source.synthesise()
+    result = sample_figures(p, values, model.disturbance(p, trace, 1 / (time[1] - time[0])))
+    result["a3_transimpedance_kohm"] = abs(into_x) / 1e3
+    (folder / "parameters.json").write_text(json.dumps(
+        {"figures": result, "noise": {name: vars(block) for name, block in p.noise.items()}}, indent=1))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ingmir model against the transistors at one corner")
     parser.parse_args(argv)
     try:
-        header, netlist, folder, temperature = environment()
-    except BenchError as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(len(DECKS)) as pool:
-        runs = {name: pool.submit(run_deck, name, folder, header, netlist) for name in DECKS}
-    logs, failures = {}, []
-    for name, run in runs.items():
-        try:
-            logs[name] = run.result()
-        except BenchError as error:
-            failures.append(str(error))
-            log = folder / f"{name}.log"
-            logs[name] = log.read_text(errors="replace") if log.exists() else ""
-    core, a3, noise = (parse_values(logs[name]) for name in ("core", "a3", "noise"))
-    try:
-        if failures:
-            raise BenchError("; ".join(failures))
-        raw = folder / "model_noise.raw"
-        if not raw.exists():
-            raise BenchError("the noise deck wrote no raw file")
-        settled(noise, "settled")
-        p = parameters(core, a3, noise_blocks(parse_raw(raw.read_text())), temperature)
-        time, trace = ecg_source.synthesise()
-        record = model.record(p, trace, 1 / (time[1] - time[0]))
-        result = figures(p, a3, record)
-        write_record(folder, record)
-        (folder / "parameters.json").write_text(json.dumps(
-            {"figures": result, "noise": {name: vars(block) for name, block in p.noise.items()}}, indent=1))
+        header, netlist, folder, temperature, seed = environment()
+        folder.mkdir(parents=True, exist_ok=True)
+        result = (sample if seed else nominal)(folder, header, netlist, temperature)
     except (BenchError, ValueError) as error:
-        for name, value in partial_figures(core, a3).items():
-            print(f"read before the failure: {name} {value:.6g}", file=sys.stderr)
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

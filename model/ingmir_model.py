@@ -127,7 +127,7 @@ def common_mode_errors(p, frequency=50.0):
 
 
 def cmrr_db(p, frequency=50.0):
-    total = sum(common_mode_errors(p, frequency).values())
+    total = common_mode_error(p, frequency)
     return math.inf if total == 0 else -20 * math.log10(abs(total))
 
 
@@ -163,34 +163,57 @@ def fit_noise(frequency, white, flicker):
     return Noise(float(np.mean(white)), float(math.exp(intercept)), float(-slope))
 
 
-def record(p, ecg, rate, mains_amplitude=0.05, mains_frequency=50.0, seed=1):
-    """an ECG with mains common mode through the model: output over the 50 Hz gain, and the mains part"""
-    ecg = np.asarray(ecg, dtype=float)
-    count = ecg.size
-    time = np.arange(count) / rate
-    frequency = np.fft.rfftfreq(count, 1 / rate)
-    reference = abs(gain(p, mains_frequency))
+def common_mode_error(p, frequency=50.0):
+    """common-mode input to equivalent differential input, all terms with their signs"""
+    return sum(common_mode_errors(p, frequency).values())
 
-    # differential path with its frequency response
-    response = gain(p, np.maximum(frequency, frequency[1]))
-    amplified = np.fft.irfft(np.fft.rfft(ecg) * response, count) / reference
 
-    # mains through the common-mode errors
-    error = sum(common_mode_errors(p, mains_frequency).values()) * gain(p, mains_frequency) / reference
-    residue = abs(error) * mains_amplitude * np.sin(2 * math.pi * mains_frequency * time + np.angle(error))
+def agreement(model_error, transistor_error, limit_db=76.0):
+    """distance between two complex common-mode errors, in units of the error at the CMRR limit"""
+    return abs(complex(model_error) - complex(transistor_error)) / 10 ** (-limit_db / 20)
 
-    # input noise shaped to the model's density, fixed seed
+
+def input_noise(p, frequency, rate, count, seed=1):
+    """input noise shaped to the model's density inside the noise band, fixed seed"""
     density = sum(block.density(np.maximum(frequency, frequency[1])) for block in
                   list(p.noise.values()) + list(resistor_noise(p).values()))
     inside = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
     generator = np.random.default_rng(seed)
     spectrum = (generator.standard_normal(frequency.size) + 1j * generator.standard_normal(frequency.size)) / math.sqrt(2)
     spectrum *= np.sqrt(density * rate * count / 2) * inside
-    noise = np.fft.irfft(spectrum, count)
+    return np.fft.irfft(spectrum, count)
 
-    output = amplified + residue + noise
+
+def disturbance(p, ecg, rate, mains_amplitude=0.05, mains_frequency=50.0, seed=1, phase=0.0):
+    """mains residue and noise at the input beside an ECG record, and the record's SNR
+
+    phase turns the residue as the gain turns the record, for a trace referred from the output.
+    """
+    ecg = np.asarray(ecg, dtype=float)
+    count = ecg.size
+    time = np.arange(count) / rate
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    error = common_mode_error(p, mains_frequency)
+    residue = abs(error) * mains_amplitude * np.sin(2 * math.pi * mains_frequency * time + np.angle(error) + phase)
+    noise = input_noise(p, frequency, rate, count, seed)
     signal = np.sqrt(np.mean((ecg - ecg.mean()) ** 2))
-    disturbance = np.sqrt(np.mean((residue + noise) ** 2))
-    return {"time": time, "ecg": ecg, "output": output, "residue": residue,
-            "residue_uv": 1e6 * np.sqrt(np.mean(residue ** 2)),
-            "snr_db": 20 * math.log10(signal / disturbance)}
+    total = np.sqrt(np.mean((residue + noise) ** 2))
+    return {"time": time, "residue": residue, "noise": noise,
+            "residue_uv": 1e6 * np.sqrt(np.mean(residue ** 2)), "snr_db": 20 * math.log10(signal / total)}
+
+
+def record(p, ecg, rate, mains_amplitude=0.05, mains_frequency=50.0, seed=1):
+    """an ECG with mains common mode through the model: output over the 50 Hz gain, and the mains part
+
+    The residue is referred to the input through the 50 Hz gain, so it is the common-mode error
+    times the mains amplitude.
+    """
+    ecg = np.asarray(ecg, dtype=float)
+    count = ecg.size
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    reference = gain(p, mains_frequency)
+    response = gain(p, np.maximum(frequency, frequency[1])) / abs(reference)
+    amplified = np.fft.irfft(np.fft.rfft(ecg) * response, count)
+    result = disturbance(p, ecg, rate, mains_amplitude, mains_frequency, seed, np.angle(reference))
+    result.update({"ecg": ecg, "output": amplified + result["residue"] + result["noise"]})
+    return result

@@ -198,6 +198,13 @@ def test_constraints_derate_both_ways():
     assert "set_timing_derate -late 1.05" in joined
 
 
+def test_constraints_leave_the_slack_to_the_path():
+    lines = (ROOT / "flow" / "constraint.sdc").read_text().splitlines()
+    assert "create_clock -name strap_clock -period 10" in lines
+    assert "set_input_delay 0 -clock strap_clock [all_inputs]" in lines
+    assert "set_output_delay 0 -clock strap_clock [all_outputs]" in lines
+
+
 def test_flow_script_needs_its_tools(tmp_path):
     empty = tmp_path / "bin"
     empty.mkdir()
