@@ -1,16 +1,16 @@
 # device sizes from leaves/ingmir_buffer.spice and leaves/ingmir_r1.spice, w per finger
 array set size {
-    pair_lower   {nfet_01v8     6.25 20  2}
+    pair_lower   {nfet_01v8     8    20  2}
     pair_upper   {nfet_01v8     12.5 4   2}
     load_lower   {pfet_01v8_lvt 8    20  1}
-    load_upper   {pfet_01v8_lvt 16   4   1}
-    tail         {nfet_01v8     3.8  8   1}
-    driver       {pfet_01v8_lvt 4    8   1}
+    load_upper   {pfet_01v8_lvt 8    4   1}
+    tail         {nfet_01v8     1.9  8   1}
+    driver       {pfet_01v8_lvt 6    12  1}
     cascode      {pfet_01v8_lvt 4    1   1}
-    sink         {nfet_01v8     5    20  1}
-    sink_cascode {nfet_01v8_lvt 4    0.5 2}
+    sink         {nfet_01v8     2.5  20  1}
+    sink_cascode {nfet_01v8_lvt 4    0.5 1}
 }
-set nulling_length 88.9
+set nulling_length 120
 set r1_length 28.6
 set miller {w 28.6 l 28.6 nx 2 ny 3}
 
@@ -46,7 +46,11 @@ proc vwire {layer x y1 y2 {w 0.23}} {
 }
 proc pad {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
 proc ringline {y x1 x2} {rect m1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]}
+# a via off the 5 nm grid can round its cut below the minimum, and Magic then writes no cut at all
+proc on_grid {v} {expr {round($v * 200) / 200.0}}
 proc via {x y from to} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     set metal {{} m1 m2 m3 m4}
     set reach {0 0.2 0.2 0.25 0.25}
     set cut {{} via1 via2 via3}
@@ -55,11 +59,13 @@ proc via {x y from to} {
     for {set n $from} {$n < $to} {incr n} {pad [lindex $cut $n] $x $y [lindex $cut_half $n]}
 }
 proc jump {x y1 y2} {
+    set x [on_grid $x]
     via $x $y1 1 2
     via $x $y2 1 2
     vwire m2 $x $y1 $y2
 }
 proc stub {x y track} {
+    set x [on_grid $x]
     via $x $y 1 2
     via $x $track 2 3
     vwire m2 $x $y $track
@@ -70,6 +76,14 @@ proc label_port {name layer x y} {
     box values $x $y $x $y
     label $name c $layer
     port make
+}
+proc clear_of {x obstacles} {
+    foreach step {0 0.5 -0.5 1 -1 1.5 -1.5 2 -2} {
+        set clear 1
+        foreach o $obstacles {if {abs($x + $step - $o) < 1.0} {set clear 0}}
+        if {$clear} {return [expr {$x + $step}]}
+    }
+    error "no clear place near $x"
 }
 proc frame {layer x1 y1 x2 y2 w} {
     set h [expr {$w / 2.0}]
@@ -86,10 +100,27 @@ proc place {name x y {rotated 0}} {
     set b [box values]
     move to [expr {[internal $x] - ([lindex $b 2] - [lindex $b 0]) / 2}] [expr {[internal $y] - ([lindex $b 3] - [lindex $b 1]) / 2}]
 }
+# abutted cells put the last ring contacts of two sides close together, too close where a side's row of cuts leaves
+# less than 10 nm at its ends, so such a row keeps ring contacts on its dummies only
+proc ring_vias {k sides {turned 0}} {
+    set side [expr {2 * ($turned ? [half_y $k] : [half_x $k]) - 0.17}]
+    set cuts [expr {floor(($side + 0.19) / 0.36)}]
+    if {$side - 0.36 * $cuts + 0.19 < 0.02} {return {}}
+    return [concat {*}[lmap name $sides {list $name 100}]]
+}
 proc mos {name k x y {vias {}} {rotated 0}} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__[model $k] $name w [w $k] l [l $k] nf [nf $k] guard 1 {*}$vias
     place $name [expr {$::flip * $x}] $y $rotated
+}
+
+proc tie_turned {k x y outward} {
+    set reach [expr {[nf $k] * [column $k] / 2.0}]
+    set gx [expr {$x + $outward * [gate_y $k]}]
+    foreach side {1 -1} {
+        rect m1 [expr {$x - [w $k] / 2}] [expr {$y + $side * ($reach - 0.115)}] [expr {$x + [w $k] / 2}] [expr {$y + $side * ([half_x $k] + 0.145)}]
+    }
+    rect m1 [expr {$x + $outward * ([w $k] / 2 - 0.125)}] [expr {$y - $reach - 0.115}] [expr {$gx + $outward * 0.115}] [expr {$y + $reach + 0.115}]
 }
 
 units internal
@@ -107,14 +138,21 @@ set n1_track [expr {$upper_ring + 1.57}]
 set island_half [expr {max(3 * $upper_pitch, 3 * $lower_pitch) + 2.04}]
 set island_bottom [expr {-$lower_ring - 2.04}]
 set island_top [expr {$n1_track + 0.5}]
+# rows of unequal width cannot both abut, so both then stand 0.6 um apart
+set load_pitch [expr {2 * max([half_y load_lower], [half_y load_upper])}]
+if {[w load_lower] != [w load_upper]} {set load_pitch [expr {$load_pitch + 0.6}]}
 set center_gap 4.0
-set x_island [expr {-($center_gap + $island_half + 2.5)}]
-set island_edge [expr {$x_island - $island_half - 2.5}]
+set side_half [expr {max($island_half + 2.5, 3 * $load_pitch + 1.0, (10 * [half_x driver] + 2.0 - $center_gap) / 2)}]
+set x_island [expr {-($center_gap + $side_half)}]
+set island_edge [expr {$x_island - $side_half}]
 set out_trunk [expr {$island_edge - 0.9}]
 set n1_trunk [expr {$island_edge - 2.4}]
 
-set y_load [expr {$island_top + 2.5 + 4.5 + 0.27 + [half_y load_upper]}]
-set out_tracks [expr {$y_load + [half_y load_upper] + 1.67}]
+# both load rows are turned, the upper halves next to the island and the stacked lower halves above them
+set y_load_upper [expr {$island_top + 2.5 + 4.5 + 0.27 + [half_x load_upper]}]
+set y_load_lower [expr {$y_load_upper + [half_x load_upper] + 0.6 + [half_x load_lower]}]
+set load_top [expr {$y_load_lower + [half_x load_lower]}]
+set out_tracks [expr {$load_top + 1.67}]
 set y_cascode [expr {$out_tracks + 3.2 + [half_y cascode]}]
 set mid_tracks [expr {$y_cascode + [half_y cascode] + 0.74}]
 set y_driver [expr {$mid_tracks + 4.0 + [half_y driver]}]
@@ -124,6 +162,10 @@ set n1b_track [expr {$n1a_track + 0.8}]
 set driver_pitch [expr {2 * [half_x driver]}]
 set row_end [expr {5 * $driver_pitch}]
 set row_edge [expr {$row_end - 1.15}]
+set cascode_drops {}
+for {set k 1} {$k < 9} {incr k} {
+    lappend cascode_drops [expr {($k - 4.5) * $driver_pitch + ($k < 5 ? 1 : -1) * [column cascode] / 2}]
+}
 
 set y_tail [expr {$island_bottom - 2.5 - 3.0 - [half_y tail]}]
 set tail_ring [expr {$y_tail + [half_y tail]}]
@@ -131,6 +173,14 @@ set y_sink_cascode [expr {$y_tail - [half_y tail] - 0.6 - [half_y sink_cascode]}
 set y_sink_upper [expr {$y_sink_cascode - [half_y sink_cascode] - 0.6 - [half_y sink]}]
 set y_sink_lower [expr {$y_sink_upper - 2 * [half_y sink]}]
 set vss_line [expr {$y_sink_lower - [half_y sink]}]
+set tail_pitch [expr {2 * [half_x tail]}]
+set tail_column [expr {[column tail] / 2}]
+set tail_track1 [expr {$tail_ring + 1.0}]
+set tail_track2 [expr {$tail_ring + 1.8}]
+set vss_track [expr {$tail_ring + 2.6}]
+set out_low1 [expr {$y_tail - [half_y tail] + 1.3}]
+set out_low2 [expr {$y_tail - [half_y tail] + 0.5}]
+set x_drop [expr {1.86 - 3 * $tail_pitch}]
 set r1_ring [expr {$vss_line - 2.52}]
 set r1_pitch [expr {2 * [resistor_side 1.41]}]
 set y_r1 [expr {$r1_ring - 1.5 * $r1_pitch}]
@@ -149,22 +199,25 @@ set x_nz [expr {$x_nulling - $nulling_half - 1.1}]
 
 proc buffer {name side} {
     foreach var {x_island lower_pitch upper_pitch lower_ring pair_track y_upper upper_ring n1_track n2_track
-        island_half island_bottom island_top island_edge center_gap out_trunk n1_trunk y_load out_tracks
-        y_cascode n1a_track n1b_track y_tail tail_ring y_sink_cascode vss_line y_r1
+        island_half island_bottom island_top island_edge center_gap out_trunk n1_trunk out_tracks
+        load_pitch y_load_upper y_load_lower load_top out_low1 out_low2 x_drop cascode_drops
+        y_cascode n1a_track n1b_track y_tail tail_ring vss_track vss_line y_r1
         nulling_length nulling_half x_nulling nulling_bottom x_nz
         miller miller_w miller_l miller_reach x_miller y_miller} {upvar #0 $var $var}
     set ::flip $side
     array set port [expr {$side > 0 ? {inp INP fb FB1 out OUT1} : {inp INN fb FB2 out OUT2}}]
-    array set track [list inp $pair_track s1 [expr {$pair_track + 0.8}] s2 [expr {$pair_track + 1.6}] \
-        fb [expr {$pair_track + 2.4}] n1 $n1_track n2 $n2_track]
+    array set track [list inp $pair_track fb [expr {$pair_track + 0.8}] s1 [expr {$pair_track + 1.6}] \
+        s2 [expr {$pair_track + 2.4}] n1 $n1_track n2 $n2_track]
 
     # input pair, lower row turned
+    # the gate tracks lie below the source tracks, so gate stubs from the lower row and source stubs from the upper row never share a height
     set reach [expr {[nf pair_lower] * [column pair_lower] / 2.0}]
     foreach k {0 1 2 3 4 5} device {{} mn5a mn6a mn6b mn5b {}} drain {{} s1 s2 s2 s1 {}} gate {{} inp fb fb inp {}} {
         set cx [expr {$x_island + ($k - 2.5) * $lower_pitch}]
         set outward [expr {$k < 3 ? -1 : 1}]
         set gx [expr {$cx + $outward * [gate_y pair_lower]}]
-        mos [expr {$device eq "" ? "${name}_lower_dummy$k" : "${name}_$device"}] pair_lower $cx 0 {viagl 100 viagr 100} 1
+        set vias [expr {$device eq "" ? {viagl 100 viagr 100} : [ring_vias pair_lower {viagl viagr} 1]}]
+        mos [expr {$device eq "" ? "${name}_lower_dummy$k" : "${name}_$device"}] pair_lower $cx 0 $vias 1
         foreach y [list $reach -$reach] ring [list $lower_ring -$lower_ring] {
             rect m1 [expr {$cx - [w pair_lower] / 2}] [expr {$y - 0.115}] [expr {$cx + [w pair_lower] / 2}] [expr {$ring + 0.145 * $ring / abs($ring)}]
         }
@@ -175,6 +228,7 @@ proc buffer {name side} {
         rect m1 [expr {$gx - 0.115}] [expr {0.165 - $reach}] [expr {$gx + 0.115}] [expr {$reach - 0.165}]
         stub $gx [expr {$lower_ring - 1.9}] $track($gate)
         stub $cx 0 $track($drain)
+        lappend ends($gate) $gx
     }
 
     # upper row of the pair
@@ -183,7 +237,8 @@ proc buffer {name side} {
     foreach k {0 1 2 3 4 5} device {{} mn1a mn2a mn2b mn1b {}} drain {{} n1 n2 n2 n1 {}} \
             source {{} s1 s2 s2 s1 {}} gate {{} inp fb fb inp {}} finger {0 -1 1 -1 1 0} {
         set ux [expr {$x_island + ($k - 2.5) * $upper_pitch}]
-        mos [expr {$device eq "" ? "${name}_upper_dummy$k" : "${name}_$device"}] pair_upper $ux $y_upper {viagb 100 viagt 100}
+        set vias [expr {$device eq "" ? {viagb 100 viagt 100} : [ring_vias pair_upper {viagb viagt}]}]
+        mos [expr {$device eq "" ? "${name}_upper_dummy$k" : "${name}_$device"}] pair_upper $ux $y_upper $vias
         if {$device eq ""} {
             rect m1 [expr {$ux - $upper_column - 0.115}] [expr {$y_upper - [half_y pair_upper] - 0.145}] \
                 [expr {$ux + $upper_column + 0.115}] [expr {$y_upper - [w pair_upper] / 2 + 0.15}]
@@ -193,6 +248,8 @@ proc buffer {name side} {
         stub [expr {$ux + $finger * $upper_column / 2}] $bottom_gate $track($gate)
         foreach dx [list -$upper_column $upper_column] {stub [expr {$ux + $dx}] [expr {$y_upper - [w pair_upper] / 2 + 0.2}] $track($source)}
         stub $ux [expr {$y_upper + [w pair_upper] / 2 - 0.2}] $track($drain)
+        lappend ends($gate) [expr {$ux + $finger * $upper_column / 2}]
+        lappend ends($drain) $ux
     }
 
     # the generated ring sides leave 0.05 um gaps between abutted cells, so ring lines are painted whole
@@ -204,13 +261,15 @@ proc buffer {name side} {
     foreach x [list [expr {$x_island - $lower_end + 0.3}] [expr {$x_island + $lower_end - 0.3}]] {
         rect m1 [expr {$x - 0.25}] [expr {$lower_ring - 0.145}] [expr {$x + 0.25}] [expr {$upper_bottom + 0.145}]
     }
+
+    # INP runs inward to the channel between the islands, FB outward to the island's edge beside OUT
     set input_end [expr {1.5 - $center_gap}]
-    hwire m3 $track(inp) [expr {$x_island - 1.5 * $upper_pitch - $upper_column / 2}] $input_end
-    hwire m3 $track(fb) [expr {$x_island - 0.5 * $lower_pitch - [gate_y pair_lower]}] $input_end
+    hwire m3 $track(inp) [tcl::mathfunc::min {*}$ends(inp)] $input_end
+    hwire m3 $track(fb) $island_edge [tcl::mathfunc::max {*}$ends(fb)]
     hwire m3 $track(s1) [expr {$x_island - 1.5 * $upper_pitch - $upper_column}] [expr {$x_island + 1.5 * $upper_pitch + $upper_column}]
     hwire m3 $track(s2) [expr {$x_island - 0.5 * $upper_pitch - $upper_column}] [expr {$x_island + 0.5 * $upper_pitch + $upper_column}]
     label_port $port(inp) m3 [expr {$input_end - 0.2}] $track(inp)
-    label_port $port(fb) m3 [expr {$input_end - 0.2}] $track(fb)
+    label_port $port(fb) m3 [expr {$island_edge + 0.2}] $track(fb)
 
     # deep n-well and VDD ring
     set x1 [expr {$x_island - $island_half}]
@@ -221,33 +280,63 @@ proc buffer {name side} {
     set tap [list [expr {$x1 - 0.7}] [expr {$island_bottom - 0.7}] [expr {$x2 + 0.7}] [expr {$island_top + 0.7}]]
     foreach layer {nsd li nsc m1 mcon} width {0.6 0.35 0.17 0.35 0.17} {frame $layer {*}$tap $width}
 
-    # mirror load
-    set x1 [expr {$x_island - [half_x load_upper]}]
-    set x2 [expr {$x_island + [half_x load_upper]}]
-    set x7 [expr {$x1 - [half_x load_upper] - 0.6 - [half_x load_lower]}]
-    set x8 [expr {$x2 + [half_x load_upper] + 0.6 + [half_x load_lower]}]
-    mos ${name}_mp7 load_lower $x7 $y_load {viagt 100 viagb 100}
-    mos ${name}_mp1 load_upper $x1 $y_load
-    mos ${name}_mp2 load_upper $x2 $y_load
-    mos ${name}_mp8 load_lower $x8 $y_load {viagt 100 viagb 100}
-    set reach [expr {[half_y load_upper] + 0.265}]
-    rect nwell [expr {$x7 - [half_x load_lower] - 0.265}] [expr {$y_load - $reach}] [expr {$x8 + [half_x load_lower] + 0.265}] [expr {$y_load + $reach}]
-    set column_mp1 [expr {[column load_upper] / 2}]
-    set column_mp7 [expr {[column load_lower] / 2}]
-    rect m1 [expr {$x7 + $column_mp7 - 0.115}] [expr {$y_load - 1}] [expr {$x1 - $column_mp1 + 0.115}] [expr {$y_load + 1}]
-    rect m1 [expr {$x2 + $column_mp1 - 0.115}] [expr {$y_load - 1}] [expr {$x8 - $column_mp7 + 0.115}] [expr {$y_load + 1}]
-    set y [expr {$y_load - [w load_upper] / 2 + 0.2}]
-    stub [expr {$x1 + $column_mp1}] $y $n1_track
-    stub [expr {$x2 - $column_mp1}] $y $n2_track
-    foreach x [list $x7 $x1 $x2 $x8] k {load_lower load_upper load_upper load_lower} {
-        stub $x [expr {$y_load - [gate_y $k]}] $n2_track
+    # mirror load, two turned rows D 7A 8A 8B 7B D over D 1A 2A 2B 1B D
+    # 7A and 8A take VDD at their top, 7B and 8B hand p1 and p2 down to the upper halves
+    set lower_strip [expr {[column load_lower] / 2}]
+    set upper_strip [expr {[column load_upper] / 2}]
+    array set track [list q1 [expr {$y_load_lower - 0.4}] q2 [expr {$y_load_lower - 1.2}] \
+        p1 [expr {$y_load_lower + 1.2}] p2 [expr {$y_load_lower + 0.4}]]
+    foreach net {p1 p2 q1 q2} {set ends($net) {}}
+    lappend ends(n1) $n1_trunk [expr {$x_island + 1.5 * $upper_pitch}]
+    foreach k {0 1 2 3 4 5} lower {{} mp7a mp8a mp8b mp7b {}} upper {{} mp1a mp2a mp2b mp1b {}} half {0 1 2 2 1 0} {
+        set cx [expr {$x_island + ($k - 2.5) * $load_pitch}]
+        set outward [expr {$k < 3 ? -1 : 1}]
+        if {$lower eq ""} {
+            mos ${name}_load_lower_dummy$k load_lower $cx $y_load_lower {viagl 100 viagr 100} 1
+            mos ${name}_load_upper_dummy$k load_upper $cx $y_load_upper {viagl 100 viagr 100} 1
+            tie_turned load_lower $cx $y_load_lower $outward
+            tie_turned load_upper $cx $y_load_upper $outward
+            rect m1 [expr {$cx - [w load_upper] / 2}] [expr {$y_load_upper + [half_x load_upper] - 0.145}] \
+                [expr {$cx + [w load_upper] / 2}] [expr {$y_load_lower - [half_x load_lower] + 0.145}]
+            continue
+        }
+        mos ${name}_$lower load_lower $cx $y_load_lower [ring_vias load_lower {viagl viagr} 1] 1
+        mos ${name}_$upper load_upper $cx $y_load_upper [ring_vias load_upper {viagl viagr} 1] 1
+        set gx [expr {$cx - [gate_y load_lower]}]
+        set upper_gate [expr {$cx - [gate_y load_upper]}]
+        stub $gx $y_load_lower $n2_track
+        via $upper_gate $y_load_upper 1 2
+        hwire m2 $y_load_upper $upper_gate $gx 0.23
+        lappend ends(n2) $gx
+        if {$k < 3} {
+            rect m1 [expr {$cx - [w load_lower] / 2}] [expr {$y_load_lower + $lower_strip - 0.115}] \
+                [expr {$cx + [w load_lower] / 2}] [expr {$load_top + 0.145}]
+        } else {
+            set x [expr {$cx - 0.25 * [w load_lower]}]
+            stub $x [expr {$y_load_lower + $lower_strip}] $track(p$half)
+            lappend ends(p$half) $x
+        }
+        set x [expr {$cx + 0.3 * [w load_lower]}]
+        stub $x [expr {$y_load_lower - $lower_strip}] $track(q$half)
+        lappend ends(q$half) $x
+        set x [expr {$cx + 0.125 * [w load_upper]}]
+        stub $x [expr {$y_load_upper + $upper_strip}] $track(p$half)
+        lappend ends(p$half) $x
+        stub [expr {$x_island + ($k - 2.5) * $upper_pitch}] [expr {$y_load_upper - $upper_strip}] $track(n$half)
     }
-    set load_ring [expr {$y_load + [half_y load_lower]}]
-    foreach x [list [expr {$x7 - $column_mp7}] [expr {$x8 + $column_mp7}]] {jump $x [expr {$y_load + [w load_lower] / 2 - 0.4}] $load_ring}
-    foreach x [list [expr {$x7 + $column_mp7 - 0.3}] [expr {$x8 - $column_mp7 + 0.3}]] {jump $x $load_ring [expr {$y_cascode - [half_y cascode]}]}
-    jump [expr {$x7 - 5.5}] [lindex $tap 3] [expr {$y_load - [half_y load_lower]}]
-    hwire m3 $n2_track $x7 $x8
-    hwire m3 $n1_track $n1_trunk [expr {$x_island + 1.5 * $upper_pitch}]
+    foreach net {n1 n2 p1 p2 q1 q2} {hwire m3 $track($net) [tcl::mathfunc::min {*}$ends($net)] [tcl::mathfunc::max {*}$ends($net)]}
+    set load_end [expr {3 * $load_pitch}]
+    foreach y [list [expr {$y_load_upper - [half_x load_upper]}] [expr {$y_load_upper + [half_x load_upper]}] \
+            [expr {$y_load_lower - [half_x load_lower]}] $load_top] {
+        ringline $y [expr {$x_island - $load_end}] [expr {$x_island + $load_end}]
+    }
+    rect nwell [expr {$x_island - $load_end - 0.265}] [expr {$y_load_upper - [half_x load_upper] - 0.265}] \
+        [expr {$x_island + $load_end + 0.265}] [expr {$load_top + 0.265}]
+    set outer_dummy [expr {$x_island - 2.5 * $load_pitch}]
+    set inner_dummy [expr {$x_island + 2.5 * $load_pitch}]
+    jump $outer_dummy [lindex $tap 3] [expr {$y_load_upper - [half_x load_upper]}]
+    # the VDD jumps up to the cascode row keep clear of its drops to the OUT and COPY tracks
+    foreach x [list $outer_dummy $inner_dummy] {jump [clear_of $x $cascode_drops] $load_top [expr {$y_cascode - [half_y cascode]}]}
 
     # nulling resistor in one piece, nz at its lower end
     set y_nulling [expr {$nulling_bottom + [resistor_head $nulling_length]}]
@@ -262,35 +351,19 @@ proc buffer {name side} {
     vwire m4 $n1_trunk [expr {min($head_top, $n1_track)}] $gate_track 0.4
 
     # substrate ties to VSS
-    set vss_y [expr {$tail_ring + 1.4}]
     set x_ring [expr {$x_nulling + $nulling_half}]
-    set x_drop [expr {1.86 - 4 * [half_x tail]}]
-    via $x_ring $vss_y 1 3
-    hwire m3 $vss_y $x_ring $x_drop
-    via $x_drop $vss_y 2 3
-    vwire m2 $x_drop $vss_y $vss_line
+    via $x_ring $vss_track 1 3
+    hwire m3 $vss_track $x_ring $x_drop
+    via $x_drop $vss_track 2 3
+    vwire m2 $x_drop $vss_track $vss_line
     via $x_drop $tail_ring 1 2
     via $x_drop $vss_line 1 2
 
-    # tail to the island
-    set x_tail [expr {-[half_x tail] - [column tail] / 2}]
-    set x_exit [expr {$x_island + $lower_end - 0.76}]
-    set y_bend [expr {$island_bottom - 3.6}]
-    set y [expr {$y_tail + [w tail] / 2 - 0.4}]
-    via $x_exit -$lower_ring 1 2
-    vwire m2 $x_exit -$lower_ring $y_bend
-    hwire m2 $y_bend $x_exit $x_tail 0.23
-    vwire m2 $x_tail $y_bend $y
-    via $x_tail $y 1 2
-
-    # output trunk
-    set out_low [expr {$y_sink_cascode + 1.2}]
+    # output trunk, joined to the sink cascodes below the tail row
+    set out_low [expr {$side > 0 ? $out_low1 : $out_low2}]
     set out_top [expr {$side > 0 ? $out_tracks : $out_tracks + 2.4}]
     vwire m4 $out_trunk $out_top $y_r1 0.4
     foreach y [list $out_top $out_low $y_r1] {via $out_trunk $y 3 4}
-    set x_sink [expr {-[half_x sink_cascode]}]
-    stub $x_sink [expr {$y_sink_cascode - 0.45}] $out_low
-    hwire m3 $out_low $out_trunk $x_sink
     label_port $port(out) m3 [expr {$out_trunk + 1.0}] $out_low
 
     # the Miller array is not mirrored, so both buffers see one orientation
@@ -338,14 +411,16 @@ for {set k 0} {$k < 10} {incr k} {
     set c [expr {($k - 4.5) * $driver_pitch}]
     set outward [expr {$k < 5 ? -1 : 1}]
     set rank [expr {min($k, 9 - $k)}]
-    mos [expr {$rank ? [lindex $drivers $k] : "driver_dummy$k"}] driver $c $y_driver {viagt 100 viagb 100}
-    mos [expr {$rank ? [lindex $cascodes $k] : "cascode_dummy$k"}] cascode $c $y_cascode {viagt 100 viagb 100}
     if {!$rank} {
+        mos driver_dummy$k driver $c $y_driver {viagt 100 viagb 100}
+        mos cascode_dummy$k cascode $c $y_cascode {viagt 100 viagb 100}
         rect m1 [expr {$c - $driver_column - 0.115}] [expr {$y_driver + [w driver] / 2 - 0.13}] [expr {$c + $driver_column + 0.115}] [expr {$vdd_line + 0.145}]
         rect m1 [expr {$c - $cascode_column - 0.115}] [expr {$y_cascode + [w cascode] / 2 - 0.13}] \
             [expr {$c + $cascode_column + 0.115}] [expr {$y_cascode + [half_y cascode] + 0.145}]
         continue
     }
+    mos [lindex $drivers $k] driver $c $y_driver [ring_vias driver {viagt viagb}]
+    mos [lindex $cascodes $k] cascode $c $y_cascode [ring_vias cascode {viagt viagb}]
     set mid [expr {$mid_tracks + 0.8 * $rank}]
     set gate [expr {$rank <= 2 ? $n1a_track : $n1b_track}]
     set out [expr {$out_tracks + 0.8 * ($rank - 1)}]
@@ -381,61 +456,90 @@ label_port COPY1 m3 [expr {0.2 - $row_edge}] [expr {$out_tracks + 0.8}]
 label_port COPY2 m3 [expr {$row_edge - 0.2}] [expr {$out_tracks + 1.6}]
 label_port VCASP m3 [expr {0.2 - $row_edge}] $mid_tracks
 
-# tail and sink rows
+# tail and sink rows, D a1 a2 a2 a1 D, so both buffers are centred on the axis
 # rows of different cells stay 0.6 um apart because their ring contacts would partly overlap
-set tail_pitch [expr {2 * [half_x tail]}]
 set sink_cascode_pitch [expr {2 * [half_x sink_cascode]}]
 set sink_pitch [expr {2 * [half_x sink]}]
-set tail_column [expr {[column tail] / 2}]
 set sink_column [expr {[column sink] / 2}]
-set sink_cascode_column [column sink_cascode]
+set sink_cascode_column [expr {[column sink_cascode] / 2}]
 set sink_top [expr {$y_sink_upper + [w sink] / 2}]
 set sink_bottom [expr {$y_sink_lower - [w sink] / 2}]
-foreach k {0 1 2 3} buffer {{} a1 a2 {}} {
-    set inward [expr {$k < 2 ? 1 : -1}]
-    set tail_x [expr {($k - 1.5) * $tail_pitch}]
-    set cascode_x [expr {($k - 1.5) * $sink_cascode_pitch}]
-    set sink_x [expr {($k - 1.5) * $sink_pitch}]
+set cascode_top [expr {$y_sink_cascode + [w sink_cascode] / 2}]
+set cascode_bottom [expr {$y_sink_cascode - [w sink_cascode] / 2}]
+set tail_bottom [expr {$y_tail - [half_y tail]}]
+set sink_ring [expr {$y_sink_upper - [half_y sink]}]
+array set lower_track [list a1_tail $tail_track1 a2_tail $tail_track2 a1_out $out_low1 a2_out $out_low2 \
+    a1_sk [expr {$y_sink_upper + [half_y sink] + 0.3}] a2_sk [expr {$y_sink_upper + [half_y sink] + 1.2}] \
+    a1_sm [expr {$sink_ring + 0.5}] a2_sm [expr {$sink_ring - 0.5}]]
+array set ends [list a1_out [list $out_trunk] a2_out [list [expr {-$out_trunk}]] a1_tail {} a2_tail {} a1_sk {} a2_sk {} a1_sm {} a2_sm {}]
+foreach k {0 1 2 3 4 5} buffer {{} a1 a2 a2 a1 {}} half {{} a a b b {}} {
+    set outward [expr {$k < 3 ? -1 : 1}]
+    set tail_x [expr {($k - 2.5) * $tail_pitch}]
+    set cascode_x [expr {($k - 2.5) * $sink_cascode_pitch}]
+    set sink_x [expr {($k - 2.5) * $sink_pitch}]
     if {$buffer eq ""} {
         mos tail_dummy$k tail $tail_x $y_tail {viagt 100 viagb 100}
         mos sink_cascode_dummy$k sink_cascode $cascode_x $y_sink_cascode {viagt 100}
-        mos sink_upper_dummy$k sink $sink_x $y_sink_upper {viagt 100}
-        mos sink_lower_dummy$k sink $sink_x $y_sink_lower {viagb 100}
+        mos sink_upper_dummy$k sink $sink_x $y_sink_upper {viagb 100}
+        mos sink_lower_dummy$k sink $sink_x $y_sink_lower {viagt 100 viagb 100}
         rect m1 [expr {$tail_x - $tail_column - 0.115}] [expr {$y_tail + [w tail] / 2 - 0.13}] [expr {$tail_x + $tail_column + 0.115}] [expr {$tail_ring + 0.145}]
-        rect m1 [expr {$cascode_x - $sink_cascode_column - 0.115}] [expr {$y_sink_cascode + [w sink_cascode] / 2 - 0.13}] \
-            [expr {$cascode_x + $sink_cascode_column + 0.115}] [expr {$y_tail - [half_y tail] + 0.145}]
-        rect m1 [expr {$sink_x - $sink_column - 0.115}] [expr {$sink_top - 0.13}] [expr {$sink_x + $sink_column + 0.115}] [expr {$y_sink_upper + [half_y sink] + 0.145}]
+        rect m1 [expr {$cascode_x - $sink_cascode_column - 0.115}] [expr {$cascode_top - 0.13}] \
+            [expr {$cascode_x + $sink_cascode_column + 0.115}] [expr {$tail_bottom + 0.145}]
+        rect m1 [expr {$sink_x - $sink_column - 0.115}] [expr {$y_sink_lower + [w sink] / 2 - 0.13}] \
+            [expr {$sink_x + $sink_column + 0.115}] [expr {$y_sink_upper - [w sink] / 2 + 0.13}]
         rect m1 [expr {$sink_x - $sink_column - 0.115}] [expr {$vss_line - 0.145}] [expr {$sink_x + $sink_column + 0.115}] [expr {$sink_bottom + 0.13}]
         continue
     }
-    mos ${buffer}_mn3 tail $tail_x $y_tail {viagt 100 viagb 100}
-    mos ${buffer}_mn7 sink_cascode $cascode_x $y_sink_cascode
-    mos ${buffer}_mn4 sink $sink_x $y_sink_upper
-    mos ${buffer}_mn8 sink $sink_x $y_sink_lower {viagb 100}
-    jump [expr {$tail_x + $inward * $tail_column}] [expr {$y_tail + [w tail] / 2 - 0.4}] $tail_ring
+    mos ${buffer}_mn3$half tail $tail_x $y_tail [ring_vias tail {viagt viagb}]
+    mos ${buffer}_mn7$half sink_cascode $cascode_x $y_sink_cascode
+    mos ${buffer}_mn4$half sink $sink_x $y_sink_upper
+    mos ${buffer}_mn8$half sink $sink_x $y_sink_lower [ring_vias sink viagb]
 
-    # sink cascode
-    set gate [expr {$y_sink_cascode - [gate_y sink_cascode]}]
-    set x [expr {$cascode_x - $inward * $sink_cascode_column / 2}]
-    set y [expr {$y_sink_cascode - 1.345}]
-    set inner [expr {$cascode_x + $inward * $sink_cascode_column}]
-    rect m1 [expr {$cascode_x - 0.2}] [expr {$gate - 0.115}] [expr {$cascode_x + 0.2}] [expr {$gate + 0.115}]
-    rect m1 [expr {$x - 0.15}] [expr {$y_sink_upper + [gate_y sink] - 0.115}] [expr {$x + 0.15}] [expr {$gate + 0.115}]
-    via [expr {$cascode_x - $inward * $sink_cascode_column}] $y 1 2
-    via $inner $y 1 2
-    hwire m2 $y [expr {$cascode_x - $sink_cascode_column}] [expr {$cascode_x + $sink_cascode_column}] 0.23
-    vwire m2 $inner $y [expr {$sink_top - 0.4}]
-    via $inner [expr {$sink_top - 0.4}] 1 2
+    # tail, drain at the outer column
+    set y [expr {$y_tail + [w tail] / 2 - 0.4}]
+    set x [expr {$tail_x + $outward * $tail_column}]
+    jump [expr {$tail_x - $outward * $tail_column}] $y $tail_ring
+    stub $x $y $lower_track(${buffer}_tail)
+    lappend ends(${buffer}_tail) $x
 
-    # sink stack
-    jump [expr {$sink_x - $inward * $sink_column}] [expr {$sink_top - [w sink] + 0.4}] [expr {$sink_bottom + [w sink] - 0.4}]
-    jump [expr {$sink_x + $inward * $sink_column}] [expr {$sink_bottom + 0.4}] $vss_line
+    # sink cascode, OUT at its inner column, its gate down to the sink's
+    set x [expr {$cascode_x - $outward * $sink_cascode_column}]
+    stub $x [expr {$cascode_top - 0.4}] $lower_track(${buffer}_out)
+    lappend ends(${buffer}_out) $x
+    set x [expr {$cascode_x + $outward * $sink_cascode_column}]
+    stub $x [expr {$cascode_bottom + 0.4}] $lower_track(${buffer}_sk)
+    lappend ends(${buffer}_sk) $x
+    rect m1 [expr {$cascode_x - 0.15}] [expr {$y_sink_upper + [gate_y sink] - 0.115}] \
+        [expr {$cascode_x + 0.15}] [expr {$y_sink_cascode - [gate_y sink_cascode] + 0.115}]
+
+    # sink stack, sm at the outer column and sk and VSS at the inner one
+    set x [expr {$sink_x + $outward * $sink_column}]
+    jump $x [expr {$sink_top - [w sink] + 0.4}] [expr {$sink_bottom + [w sink] - 0.4}]
+    via $x $lower_track(${buffer}_sm) 2 3
+    lappend ends(${buffer}_sm) $x
+    set x [expr {$sink_x - $outward * $sink_column}]
+    jump $x [expr {$sink_bottom + 0.4}] $vss_line
+    stub $x [expr {$sink_top - 0.4}] $lower_track(${buffer}_sk)
+    lappend ends(${buffer}_sk) $x
     rect m1 [expr {$sink_x - 0.15}] [expr {$y_sink_lower + [gate_y sink] - 0.115}] [expr {$sink_x + 0.15}] [expr {$y_sink_upper - [gate_y sink] + 0.115}]
 }
-foreach y [list $tail_ring [expr {$y_tail - [half_y tail]}]] {ringline $y [expr {-2 * $tail_pitch}] [expr {2 * $tail_pitch}]}
-ringline $vss_line [expr {-2 * $sink_pitch}] [expr {2 * $sink_pitch}]
-foreach name {IBIAS VCASN} y [list [expr {$y_tail - [gate_y tail]}] [expr {$y_sink_upper + [gate_y sink]}]] {
-    rect m1 -0.8 [expr {$y - 0.115}] 0.8 [expr {$y + 0.115}]
+
+# each tail leaves its island straight above the outer tail column on its own side
+foreach side {1 -1} buffer {a1 a2} {
+    set x [expr {-$side * (1.5 * $tail_pitch + $tail_column)}]
+    via $x -$lower_ring 1 2
+    stub $x -$lower_ring $lower_track(${buffer}_tail)
+    lappend ends(${buffer}_tail) $x
+}
+
+# the sk tracks are as wide as the via pads that crowd them
+foreach net [array names lower_track] {
+    hwire m3 $lower_track($net) [tcl::mathfunc::min {*}$ends($net)] [tcl::mathfunc::max {*}$ends($net)] [expr {[string match *_sk $net] ? 0.5 : 0.4}]
+}
+foreach y [list $tail_ring $tail_bottom] {ringline $y [expr {-3 * $tail_pitch}] [expr {3 * $tail_pitch}]}
+ringline $vss_line [expr {-3 * $sink_pitch}] [expr {3 * $sink_pitch}]
+foreach name {IBIAS VCASN} y [list [expr {$y_tail - [gate_y tail]}] [expr {$y_sink_upper + [gate_y sink]}]] pitch [list $tail_pitch $sink_pitch] {
+    rect m1 [expr {-1.5 * $pitch}] [expr {$y - 0.115}] [expr {1.5 * $pitch}] [expr {$y + 0.115}]
     label_port $name m1 0 $y
 }
 label_port VSS m1 [expr {-$sink_pitch}] $vss_line
