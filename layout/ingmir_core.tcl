@@ -10,7 +10,7 @@ array set size {
     sink         {nfet_01v8     2.5  20  1}
     sink_cascode {nfet_01v8_lvt 4    0.5 1}
 }
-set nulling_length 110
+set nulling_length 105
 set r1_length 28.6
 set miller {w 28.6 l 28.6 nx 2 ny 4}
 

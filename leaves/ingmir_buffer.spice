@@ -21,7 +21,7 @@ XMP2B n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; matches XMP1B
 XMN3A tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=8 nf=1 ; half of 0.5 uA from the 100 nA unit, width set by simulation because narrow devices do not scale, halves interleaved with the other buffer's
 XMN3B tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=8 nf=1 ; other half
 * miller compensation, bottom plates on the nulling node
-XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=110 ; about 350 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop against the stacked load's mirror pole, the bottom plates and the wiring on OUT
+XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=105 ; about 330 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop against the stacked load's mirror pole, the bottom plates and the wiring on OUT
 XC1A OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; one of eight units, 13 pF, sized with the nulling resistor for 65 degrees and 10 dB in the common-mode loop against the stacked load's mirror pole
 XC1B OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1C OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
