@@ -609,25 +609,23 @@ in log-log through each block's flicker spectrum, and the white part is the mean
 rest. The fitted densities then lie within 0.1 % of the simulated ones, and at tt the model
 reads 4.5301 uVrms with R1 and R2 added, the same as the noise bench's 4.5301 uVrms.
 
-Turn-round mirror at twice its input's width
---------------------------------------------
+Turn-round mirror 1.3 times as wide
+-----------------------------------
 
-The planted fault turn_round_double_width draws the output stack of A3's turn-round mirror
-at twice the width of its input stack. It is planted there rather than in CM2, because the
-simulated CM2 comes from the core's layout, where layout/ingmir_core.tcl draws the copies
-and drivers from one size entry and one row pitch, while the turn-round mirror stays a
-schematic. Both slips move a ratio that sets the gain in the same way. One run of the model bench on the patched copy at tt
-(extracted core) read a turn-round ratio of 2.0313, against 1.0005 without the fault, and
-copy ratios of 1.0000 on both sides, which the slip does not touch. The two copies then no
-longer cancel their quiescent currents, and the 0.5 uA left over drives OUT to the rail
-through the 2.1 Mohm of the 40 dB tap. The operating point at code 10 falls off the guard,
-so the gain bench prints no gain_db, gain_40db fails, and the model bench stops after the
-ratio with a non-zero exit and no gain. In the faults check of the clean-clone CI run of
-commit 039fef7 the gain bench gave no value at four corners and 42.28 dB at ff_hot, where
-the loop still held. With the faulty ratio and the other parameters of
-the clean run at tt, the model's gain equation gives 39.966 dB times
-(1 + 2.0313)/(1 + 1.0005), a rise of 3.61 dB to 43.58 dB, which the transistors cannot
-reach because of the uncancelled current.
+The planted fault turn_round_wide_output draws XMN7 and XMN10, the output stack of A3's
+turn-round mirror, at W = 6.5 um against 5 um. It is planted there rather than in CM2,
+because the simulated CM2 comes from the core's layout, while the turn-round mirror stays a
+schematic. The earlier fault drew the stack at twice the width: the two copies then no longer
+cancelled their quiescent currents, the 0.5 uA left over drove OUT to the rail, the gain bench
+printed no gain at four corners and the model bench stopped with no gain, so the fault moved
+no figure of the model. At 1.3 times the operating point holds and the transistors' gain and
+the model's move together. With the schematic A3 and the extracted core of the tree before
+commit 423ff78, the gain bench read 41.28, 41.31, 41.31, 41.29 and 41.22 dB at tt,
+ss_cold_cmhigh, ss_cold_cmlow, ss_hot and ff_hot, and the model (``signoff run
+signoff/ingmir.toml --only =spec --items=model_gain_40db`` on a patched copy) read 41.27,
+41.30, 41.30, 41.28 and 41.22 dB, with turn-round ratios of 1.323 to 1.329. gain_40db and
+model_gain_40db both failed at every corner. The fault has two entries in
+signoff/ingmir.toml, one for each row.
 
 Model against the transistors
 -----------------------------
@@ -646,11 +644,13 @@ the same resistor bodies to the same device spectra.
 Decoder timing
 --------------
 
-The decoder is three gates between pins that are static straps, so the flow times it
-against a virtual 100 ns clock with 10 ns input and output delays. In the same CI run the
-worst slack was the hold check at both corners, 20.51 ns at the slow Liberty and 20.18 ns at
-the fast one, with setup near 79 ns. Both corners are timed with the flow's one typical-RC
-extraction, not with a minimum and a maximum one, which is small beside those margins.
+The first SDC timed the decoder against a virtual 100 ns clock with 10 ns input and output
+delays, which left at least 20 ns of hold slack whatever the path, so the slack rows could not
+fail. The gain pins are static straps, so the clock stays virtual, and its period is the
+decoder's share of a gain change, 10 ns, with no input or output delay. The hold slack is then
+the shortest path and the setup slack the period less the longest one. In ``signoff sim
+signoff/ingmir.toml flow`` (2026-12-25) the worst slack was the hold check, 0.510 ns at the
+slow Liberty and 0.184 ns at the fast one, with setup slack at 8.886 and 9.669 ns.
 
 Baseline wander that swamped the ECG record
 -------------------------------------------
@@ -700,3 +700,252 @@ that net out as COPY1, and the deck instantiates ingmir_open, so a change to the
 reaches the model too. ``signoff sim signoff/ingmir.toml model --corner tt`` (extracted core)
 gave the same figures before and after, a gain error of 0.0039 dB. The core deck keeps its
 own small top, because it holds the copy lines at VREF without A3.
+
+Offset and noise margin
+-----------------------
+
+The first cut met the offset limit with 0.029 V to spare (0.221 V worst, extracted) and the
+noise limit with 4 % (4.81 uVrms at ss_hot). The plan asks for 0.15 V worst of the 20 samples
+at every corner and 4.5 uVrms at ss_hot, both on the extracted core.
+
+The offset of the first cut was split by device group with ``analysis/contributions.py
+--figure offset`` on the worst seeds of each slow corner of ``signoff sim signoff/ingmir.toml
+offset --schematic --corner ss_cold_cmhigh,ss_cold_cmlow,ss_hot`` (commit 7cab6d7, schematic).
+Each figure is OUT - VREF with only that group's mismatch, and the shares add as numbers.
+
+.. list-table:: Offset by device group, first cut (schematic, V)
+   :header-rows: 1
+
+   * - Group
+     - ss_cold_cmhigh 7
+     - ss_cold_cmlow 7
+     - ss_cold_cmlow 20
+     - ss_hot 7
+     - ss_hot 20
+   * - Whole sample
+     - -0.1542
+     - -0.1543
+     - 0.1426
+     - -0.1499
+     - 0.1358
+   * - Loads
+     - -0.1071
+     - -0.1074
+     - 0.0553
+     - -0.1087
+     - 0.0560
+   * - Drivers and copies
+     - -0.0221
+     - -0.0221
+     - 0.0492
+     - -0.0178
+     - 0.0423
+   * - Input pairs
+     - -0.0084
+     - -0.0082
+     - 0.0394
+     - -0.0075
+     - 0.0399
+   * - Turn-round mirror
+     - 0.0055
+     - 0.0055
+     - below 0.005
+     - 0.0055
+     - 0.0047
+   * - A3 and R2
+     - -0.0055
+     - -0.0055
+     - below 0.005
+     - -0.0046
+     - 0.0031
+   * - Sinks
+     - -0.0022
+     - -0.0023
+     - below 0.005
+     - -0.0012
+     - 0.0040
+   * - Tails
+     - 0.0025
+     - 0.0025
+     - below 0.005
+     - 0.0029
+     - 0.0029
+   * - No device
+     - 0.0025
+     - 0.0025
+     - below 0.005
+     - 0.0028
+     - 0.0028
+
+The lower halves of the load mirrors led (0.57 of sample 7 at ss_cold_cmlow by themselves),
+then the drivers and copies and the input pairs. A load's share referred to the input goes as
+its gm over its threshold spread, which at a fixed current and W/L falls only with L, and L=20
+is the longest that the lvt model bins take, so each lower load became a stack of two 8/20
+devices. The input noise at ss_hot was split with ``analysis/noise_groups.py`` on the noise
+bench's run folder (schematic, first cut): the lower input pairs gave 4.415 uVrms (0.836 of
+the power), the lower loads 1.316, the upper pairs 0.724, the drivers and copies 0.669, the
+turn-round mirror 0.647, the sinks 0.645, the upper loads 0.33 and the resistor bodies 0.372,
+4.828 uVrms in all. Flicker noise of the lower input pair leads, and it falls with gate area.
+
+Attempts, each on ``signoff sim`` runs of 2026-12-25 (double-injection stability bench):
+
+* Attempt 1: lower pair 12.5 to 16 um a half, loads stacked, drivers and copies 4/8 to 6/12,
+  tails and sinks in halves. On the schematic the worst offset of 100 samples was 0.110 V and
+  the noise at ss_hot 4.33 uVrms, but the common-mode loop fell to 51.8 degrees at ff_hot. One
+  change at a time (voltage-only bench at ff_hot, 75.6 degrees before) cost 1.5 degrees for the
+  pair, 8.6 for the stacked load, whose doubled gate area and halved gm put its mirror pole near
+  the crossover, 3.6 for the drivers and 1.9 for the halves. Not kept.
+* Attempt 2: the same with the nulling resistor at 120 um. The common-mode loop had 66.0
+  degrees at ff_hot and a gain margin of 8.98 dB at ss_cold_cmhigh (schematic). On the
+  extracted core the worst offset was 0.1517 V (ss_cold_cmlow sample 19, rms 51 mV over the 20
+  samples of that corner), the noise 4.333 uVrms and cmrr_50hz at worst 87.85 dB. The offset
+  missed its target by 1.7 mV on one sample, the next worst being 0.080 V. On the way the
+  nulling resistor was swept (110 um gave 61.7 degrees and 10.4 dB, 133 um 71.2 degrees and
+  7.5 dB), and an upper pair of 37.5/6 raised the worst CMRR sample by 3.9 dB but cost 5.5
+  degrees. Not kept.
+* Attempt 3: lower pair at 20 um a half (800 um² a side), the Miller capacitor in eight units
+  (13 pF) and the nulling resistor at 110 um. On the extracted core the worst offset was
+  0.1235 V (ss_hot sample 12), the noise 3.994 uVrms at ss_hot, the common-mode loop 68.18
+  degrees at ff_hot with a gain margin of 9.85 dB at the cold corners.
+* The present design: attempt 3 with the nulling resistor at 105 um, which trades 2.4 degrees
+  at ff_hot for 0.8 dB at the cold corners. ``signoff sim signoff/ingmir.toml stability
+  offset`` on the extracted core (commit 7f22824) gave a worst offset of 0.1235 V (ss_hot
+  sample 12, 0.118 to 0.124 V at the five corners), the common-mode loop 65.76 degrees at
+  ff_hot and at least 10.63 dB of gain margin. ``signoff sim signoff/ingmir.toml noise idd``
+  on the same tree gave 3.994 uVrms at ss_hot and 4.97 uA at tt. The figures of the
+  clean-clone CI run are in the README.
+
+The offset's worst sample moves with the order in which the extraction lists the devices,
+because the kit draws each device's mismatch in that order, so a layout change deals a new set
+of 20 samples. The rms over the 20 samples is the steadier figure: 51 mV in attempt 2 and
+59 mV in attempt 3 at ss_cold_cmlow, within the spread expected of 20 samples.
+
+Loops measured by double injection
+----------------------------------
+
+The stability bench opened each loop with a series voltage source at the gate that the loop
+feeds. In the buffers' common-mode loop R1 carries no current, so OUT1 and OUT2 are
+high-impedance nodes that the input pairs' gates load, and the voltage return ratio alone
+overstated the margin. Its curve also rose back above 0 dB, between 0.38 and 0.79 MHz in the
+common-mode loop and between 5.7 and 10 MHz in the antiphase loop, at every corner. The bench
+now breaks each loop at the same point twice, once with a series voltage (Tv) and once with a
+current into the joint (Ti), and benches/post/loop.py takes the loop gain as
+T = (Tv·Ti - 1)/(Tv + Ti + 2). It prints the phase and gain margin of both buffers in common
+mode and in antiphase and of A3 at codes 00, 01, 10 and 11. A loop that crosses 0 dB more than
+once gets no phase margin, so its row fails. tests/test_post_loop.py feeds loops of known
+margins (three equal poles, 27.14 degrees and 6.02 dB by hand), a loop that crosses 0 dB three
+times, and unequal loops in both orders.
+
+Both methods on the first cut's buffer (commit 7cab6d7, ``signoff sim signoff/ingmir.toml
+stability --schematic``, the old bench and then the new one) gave for the common-mode loop
+101.22 against 89.87 degrees at tt, 127.39 against 99.15 at ss_cold_cmhigh, 127.13 against
+99.50 at ss_cold_cmlow, 115.23 against 101.56 at ss_hot and 75.60 against 66.12 at ff_hot,
+with common-mode gain margins of 10.85 to 18.82 dB. The antiphase and A3 loops moved by less
+than 0.2 degrees. The present design on the extracted core (commit 7f22824, double injection):
+
+.. list-table:: Loop margins of the present design (extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (deg, dB, crossover)
+     - Antiphase (deg, dB)
+     - A3, worst code (deg, dB)
+   * - tt
+     - 87.76, 15.32, 67 kHz
+     - 91.40, 37.95
+     - 86.62, 32.52
+   * - ss_cold_cmhigh
+     - 88.47, 10.63, 137 kHz
+     - 95.96, 32.40
+     - 87.49, 29.01
+   * - ss_cold_cmlow
+     - 89.01, 10.68, 135 kHz
+     - 95.86, 32.36
+     - 87.48, 29.12
+   * - ss_hot
+     - 96.61, 13.52, 75 kHz
+     - 93.25, 36.05
+     - 87.27, 30.82
+   * - ff_hot
+     - 65.76, 19.49, 50 kHz
+     - 89.23, 44.78
+     - 85.64, 29.78
+
+Operating-point guard on the buffers
+------------------------------------
+
+A trapped state with both buffers dead can hold X at VREF, OUT between the rails and the
+supply current under 20 uA, which the guard accepted. Every bench now also requires each
+buffer's output within 50 mV of its input (``op_follow`` in benches/opguard.sp), and the
+cmrr bench prints its figure only when the differential gain of the same run lies within
+1 dB of 40 dB. In the live circuit the buffers follow within 0.6 mV (tt, schematic, nominal
+and two mismatch samples), so the bound refuses no live state. In tests/test_bench_measures.py
+a stand-in with a 0.3 V buffer offset prints figures under the former guard and none under the
+new one, for the gain, offset, idd, bandwidth, cmrr, thd and function benches. The noise,
+psrr and zin benches carry the same guard line but have no stand-in case, because the stand-in
+has no supply path, input current or inner resistor nodes.
+
+Bandwidth figures lost after a retried operating point
+------------------------------------------------------
+
+The bandwidth bench read its three figures back as ``$&ac1.bw28`` and the like. When an
+operating point was found only on a retry, those plot names no longer pointed at the ac runs
+of the three codes, and two mismatch samples at tt printed no figure. The bench keeps each
+figure in a variable right after its measurement. A failed measurement still leaves the
+figure out, because ``compose`` then has fewer than three values.
+
+Model on mismatch samples
+-------------------------
+
+The model ran on one sample with no mismatch, so its CMRR (125 to 132 dB) and its ECG residue
+meant nothing beside the transistors' 87 dB. The model bench now runs its core, A3 and noise
+decks once a corner, and on each of the 20 seeds of cmrr_50hz it runs one short deck on the
+whole amplifier, benches/model_sample.sp. That deck reads, on the same instances, the copy
+ratios, each buffer's loop gain loaded with R1/2 and unloaded, each buffer's own rejection,
+the pin admittances, the sample's noise and the transistors' differential and common-mode
+gain at 50 Hz. The turn-round ratio is taken from two runs, because OUT is linear in the
+currents into X and into the mirror input, which ammeters read: the differential run, and the
+in-phase loop run with 1 uA injected at the mirror input. Every analysis repeats the operating
+point's ramp, so the deck ramps first with 20 us steps and falls back to the benches' 2 us
+steps when the guard fails. A sample then takes about 15 s at tt. The same ramp brings A3's
+deck from 121 s to 41 s, with its printed values within 5e-5.
+
+The model's CMRR on a sample is held against the transistors' by the distance between the two
+complex common-mode errors over the error at the 76 dB limit (model_cmrr_agreement, at most
+0.1). A run of ``signoff sim signoff/ingmir.toml model`` on the tree before commit 423ff78
+(extracted core, 20 samples at five corners) gave at most 2.84e-4, at ss_cold_cmlow sample
+8, and the model's worst CMRR at each corner lay within 0.01 dB of the transistors' (87.397
+against 87.393 dB at ss_cold_cmlow). The deck draws the same mismatch as the CMRR bench: at
+tt, samples 1 to 3 read 106.272, 102.161 and 106.175 dB on the cmrr bench and 106.193,
+102.201 and 106.231 dB in the model's deck. The figures of the present design are in the
+README's results table.
+
+tests/test_model.py feeds a gain mismatch against a buffer rejection of fixed sign in both
+orders of A1 and A2 (100.66 and 74.39 dB), unequal loaded and unloaded loop gains, and the
+high-gain limit A1·A2/(A1 - A2). With the sign of the gain-mismatch term flipped in a scratch
+copy (``mismatch = (follower(common2) - follower(common1)) / differential`` in
+model/ingmir_model.py), ``python3 -m pytest -q tests/test_model.py`` gave 3 failed and 44
+passed.
+
+Matching in the drawn core
+--------------------------
+
+The mirror load of each buffer is drawn in two turned rows on its island's axis, the upper
+halves next to the island as D 1A 2A 2B 1B D and the stacked lower halves above them as
+D 7A 8A 8B 7B D, so both sides of each mirror have their centroid on the axis. The tails, sink
+cascodes and sink stacks of A1 and A2 share four rows of the form D a1 a2 a2 a1 D, which
+centres both buffers on x = 0. A1 takes the outer places in every row and A2 the inner ones,
+so their neighbours differ and only the dummies at the row ends even this out. Each FB track
+runs outward and ends 0.5 um from its OUT trunk at the island's outer edge, and INP and INN are
+the only signals left in the channel between the islands. With the wider lower pair the
+input-pair tracks run inp, fb, s1, s2 from the bottom, because the old order would have
+shorted FB to s2.
+
+Every dimension in layout/ingmir_core.tcl follows its size table. The script was redrawn with
+17 altered tables (the pair, loads, tail, driver, cascodes, sink and sink cascode moved by
+0.05 to 4 um, and the nulling resistor at 110 and 125 um), and each passed DRC with LVS
+reporting only the changed sizes. Two generator traps turned up on the way. A via centred off
+the 5 nm grid rounds its cut below the minimum and Magic then writes none, so via positions
+are snapped to the grid. Where a ring side's row of contact cuts leaves less than 10 nm at its
+ends, two abutted cells put contacts 0.17 um apart, so such a row keeps ring contacts on its
+dummies only.
