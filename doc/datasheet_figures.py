@@ -39,6 +39,13 @@ COMMAND_SOURCES = {
     "flow": "decoder through the OpenROAD flow",
 }
 
+# rows of a command bench that its own short ngspice deck measures on the transistors of its cells,
+# labelled by the netlists in that deck's cells.spice
+DECK_ROWS = {
+    "model_transistor_cmrr": "sample deck on the {label}",
+    "model_cmrr_agreement": "model against its sample deck on the {label}",
+}
+
 GAIN_CODES = (("00", 28), ("01", 34), ("10", 40))
 
 # code windows of the function bench (G stepped every 80 ms)
@@ -81,6 +88,7 @@ class Row:
     listed_where: str = ""
     listed_least: str = ""
     listed_greatest: str = ""
+    deck_netlists: tuple | None = None
 
     @property
     def bounded(self):
@@ -347,6 +355,9 @@ def load_run(folder, config=None):
         elif "deck" in entry:
             netlists[bench] = read_netlists(folder, bench)
             row.source = netlist_label(netlists[bench])
+        elif name in DECK_ROWS:
+            row.deck_netlists = read_netlists(folder, bench)
+            row.source = DECK_ROWS[name].format(label=netlist_label(row.deck_netlists))
         elif bench in COMMAND_SOURCES:
             row.source = COMMAND_SOURCES[bench]
         else:
@@ -386,6 +397,14 @@ def source_lines(run, rows):
              for label, words in sorted(described.items())]
     if any(row.source == "model" for row in rows):
         lines.append("Rows marked model come from the Python error and noise model.")
+    decks = {}
+    for row in rows:
+        if row.deck_netlists and row.values:
+            decks.setdefault(row.source, set()).add((row.bench, netlist_words(row.deck_netlists)))
+    for label, found in sorted(decks.items()):
+        for bench, words in sorted(found):
+            lines.append(f"Rows marked {label} come from the short ngspice deck that the {bench} bench runs"
+                         f" on each sample, with {words}.")
     for bench, words in COMMAND_SOURCES.items():
         if bench != "model" and any(row.source == words for row in rows):
             lines.append(f"Rows marked {words} come from the {bench} bench.")

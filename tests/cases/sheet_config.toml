@@ -46,3 +46,11 @@ figure = "psrr.shift_mv"
 unit = "mV"
 about = "Shift of OUT from VREF with the supply"
 stretch = true
+
+[[spec]]
+name = "model_transistor_cmrr"
+figure = "model.transistor_cmrr_db"
+unit = "dB"
+about = "Transistors of the model's sample deck, CMRR at 50 Hz on the same samples"
+stretch = true
+samples = 2

@@ -10,3 +10,4 @@
 | Self-checking gain decoder bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | PSRR at 50 Hz, 40 dB, referred to the input | no limit | 90.2 | dB | tt | 87.6 | 92.1 | measured (stretch) |
 | Shift of OUT from VREF with the supply | no limit | -1.5 | mV | tt | -3 | 0.5 | measured (stretch) |
+| Transistors of the model's sample deck, CMRR at 50 Hz on the same samples | no limit | 97 | dB | tt sample 1 | 92.5 | 97 | measured (stretch) |
