@@ -61,8 +61,13 @@ def run_bench(tmp_path, bench, stand_in, params, guard=None):
     (tmp_path / "run.sp").write_text(bench_deck(bench, stand_in, params, guard))
     spice = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert spice.returncode == 0, spice.stdout + spice.stderr
+    return printed_figures(spice.stdout)
+
+
+def printed_figures(text):
+    """The "name = number" lines of a bench's or post script's output."""
     found = {}
-    for line in spice.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
@@ -105,12 +110,7 @@ def stability(tmp_path, **changes):
     """The stability bench and its post script on the stand-in; figures the script could not give are absent."""
     run_bench(tmp_path, "stability", "stand_in_open.spice", {**OPEN, **changes})
     post = run_script("loop.py", tmp_path, "--dir", str(tmp_path), *LOOPS)
-    found = {}
-    for line in post.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return printed_figures(post.stdout)
 
 
 @pytest.mark.parametrize("poles", [(5e3, 2e3, 10e3), (2e3, 10e3, 5e3), (10e3, 5e3, 2e3)])
