@@ -16,22 +16,26 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 * each code's operating point is checked with the guard (opguard.sp) before its
 * figure is printed; the flags are kept as variables, because ngspice does not number the op plots
 * in order.
-* The operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
-* again by source stepping, then both ways with steps four times shorter, and the ac analyses that
-* follow repeat the method that held.
+* The operating point comes from source stepping (steady.sp). One that ends off the guard is sought
+* again by a ramp in time, then both ways with steps four times shorter, and the ac analyses that
+* follow repeat the method that held, each from a reset circuit.
 set settled = 0
 foreach step 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 set ok28 = $settled
+reset
+optran 0 0 $held_source $held_step 3m 1m
 ac dec 20 10 1meg
 meas ac flat28 find vdb(out) at=10
 let edge28 = flat28 - 3
@@ -44,17 +48,21 @@ end
 alterparam code0=1
 set settled = 0
 foreach step 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 set ok34 = $settled
+reset
+optran 0 0 $held_source $held_step 3m 1m
 ac dec 20 10 1meg
 meas ac flat34 find vdb(out) at=10
 let edge34 = flat34 - 3
@@ -68,17 +76,21 @@ alterparam code0=0
 alterparam code1=1
 set settled = 0
 foreach step 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 set ok40 = $settled
+reset
+optran 0 0 $held_source $held_step 3m 1m
 ac dec 20 10 1meg
 meas ac flat40 find vdb(out) at=10
 let edge40 = flat40 - 3

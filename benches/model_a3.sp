@@ -30,27 +30,33 @@ xswcopy r2d vrefs vdd 0 vdd 0 ingmir_tgate
 .control
 * the turn-round ratio is read at code 00, where 0.5 uA of copy imbalance moves OUT by only
 * 0.27 V, so a ratio slip still leaves a working loop to measure it in
-* every analysis repeats the ramp of the operating point, and the R2 copy makes each ramp slow,
-* so the first ramp takes steps ten times the other benches' 2 us (41 s for the deck at tt
-* against 121 s); a state off the guard is sought again with their steps
+* the operating point comes from source stepping (steady.sp); where that ends off the guard, a
+* ramp in time, which the R2 copy makes slow, takes steps ten times the other benches' 2 us
+* first, and a state still off the guard is sought again with their steps. Every analysis
+* repeats the method that held, from a reset circuit.
 set settled = 0
 foreach step 20u 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(out1), v(inp), v(out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 echo "settled_code00 = $settled"
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @iinjx[acmag]=1
 ac lin 1 50 50
 let code00_out_per_x = v(out)
 print code00_out_per_x
-alter @iinjx[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @iinjm[acmag]=1
 ac lin 1 50 50
 let code00_out_per_mirror = v(out)
@@ -59,19 +65,23 @@ print code00_out_per_mirror
 alterparam code1=1
 set settled = 0
 foreach step 20u 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(out1), v(inp), v(out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 echo "settled_code10 = $settled"
 
 * a3 loop and transimpedance at 40 dB
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vprobe3[acmag]=1
 ac lin 3 0.1 1k
 let a3_loop_low = (-v(x)/v(xg))[0]
@@ -82,14 +92,16 @@ let a3_frequency_low = frequency[0]
 print a3_frequency_low
 let a3_frequency_mid = frequency[2]
 print a3_frequency_mid
-alter @vprobe3[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @iinjx[acmag]=1
 ac lin 1 50 50
 let code10_out_per_x = v(out)
 print code10_out_per_x
 
 * whole amplifier at 50 Hz, differential and common-mode input
-alter @iinjx[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdp[acmag]=0.5
 alter @vdn[acmag]=0.5
 alter @vdn[acphase]=180
@@ -98,6 +110,8 @@ let amplifier_out = v(out)
 print amplifier_out
 let amplifier_source = v(ep) - v(en)
 print amplifier_source
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdp[acmag]=0
 alter @vdn[acmag]=0
 alter @vcmac[acmag]=1
@@ -106,7 +120,10 @@ let amplifier_common_out = v(out)
 print amplifier_common_out
 
 * resistor copy
-alter @vcmac[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
 alter @vr2sense[acmag]=1
 ac lin 1 50 50
 let resistor_r2_40db = -1/i(vr2sense)

@@ -33,16 +33,20 @@ vr1sense r1top cm dc 0 ac 0
 xr1copy r1top cm 0 sky130_fd_pr__res_xhigh_po_1p41 l=28.6
 
 .control
-* the buffers must follow their inputs and the core must draw a live current
+* the buffers must follow their inputs and the core must draw a live current; the operating
+* point comes from source stepping (steady.sp), and where that ends off the guard from a ramp in
+* time, and every analysis repeats the method that held, from a reset circuit
 set settled = 0
 foreach step 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_follow(v(out1), v(inpin), v(out2), v(innpin)) and op_live(-i(vdd))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
@@ -51,6 +55,8 @@ print copy1_dc
 let copy2_dc = i(vcopy2)
 print copy2_dc
 
+reset
+optran 0 0 $held_source $held_step 3m 1m
 * differential input
 ac lin 1 50 50
 let differential_out1 = v(out1)
@@ -67,6 +73,8 @@ let differential_inn = v(innpin)
 print differential_inn
 
 * common-mode input
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdp[acmag]=0
 alter @vdn[acmag]=0
 alter @vcmac[acmag]=1
@@ -89,7 +97,10 @@ let common_copy2 = i(vcopy2)
 print common_copy2
 
 * buffer loops opened in antiphase, so each buffer drives R1/2
-alter @vcmac[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
 alter @vprobe1[acmag]=1
 alter @vprobe2[acmag]=1
 alter @vprobe2[acphase]=180
@@ -108,6 +119,12 @@ let loop_frequency_mid = frequency[2]
 print loop_frequency_mid
 
 * buffer loops opened in phase, R1 unloaded
+reset
+optran 0 0 $held_source $held_step 3m 1m
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
+alter @vprobe1[acmag]=1
+alter @vprobe2[acmag]=1
 alter @vprobe2[acphase]=0
 ac lin 3 0.1 1k
 let common_a1_low = (-v(out1)/v(fb1))[0]
@@ -120,8 +137,10 @@ let common_a2_mid = (-v(out2)/v(fb2))[2]
 print common_a2_mid
 
 * resistor copy
-alter @vprobe1[acmag]=0
-alter @vprobe2[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
 alter @vr1sense[acmag]=1
 ac lin 1 50 50
 let resistor_r1 = -1/i(vr1sense)

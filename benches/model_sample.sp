@@ -27,24 +27,29 @@ vr1sense r1top cm dc 0 ac 0
 xr1copy r1top cm 0 sky130_fd_pr__res_xhigh_po_1p41 l=28.6
 
 .control
-* every analysis below repeats the ramp of the operating point, so the first ramp takes steps
-* ten times the other benches' 2 us (about 2 s against 7 s at tt); a state off the guard is
-* sought again with their steps, and the analyses repeat whichever ramp held
+* the operating point comes from source stepping (steady.sp); where that ends off the guard, a
+* ramp in time takes steps ten times the other benches' 2 us first, and a state still off the
+* guard is sought again with their steps. Every analysis below repeats the method that held,
+* from a reset circuit.
 set settled = 0
 foreach step 20u 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(out1), v(inpin), v(out2), v(innpin))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 echo "settled = $settled"
 
 * differential input, with the resistor copy
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdp[acmag]=0.5
 alter @vdn[acmag]=0.5
 alter @vdn[acphase]=180
@@ -66,9 +71,10 @@ let resistor_r1 = -1/i(vr1sense)
 print resistor_r1
 
 * common-mode input
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdp[acmag]=0
 alter @vdn[acmag]=0
-alter @vr1sense[acmag]=0
 alter @vcmac[acmag]=1
 ac lin 1 50 50
 let amplifier_common_out = v(out)
@@ -91,7 +97,10 @@ let common_copy2 = i(vcopy2)
 print common_copy2
 
 * buffer loops opened in antiphase, so each buffer drives R1/2
-alter @vcmac[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
 alter @vprobe1[acmag]=1
 alter @vprobe2[acmag]=1
 alter @vprobe2[acphase]=180
@@ -111,6 +120,12 @@ print loop_frequency_mid
 * The copies carry almost no current here, so OUT answers the injection, and with the
 * differential run it gives both of A3's transimpedances: from X and from the mirror input.
 set injection = 1e-6
+reset
+optran 0 0 $held_source $held_step 3m 1m
+alter @vdp[acmag]=0
+alter @vdn[acmag]=0
+alter @vprobe1[acmag]=1
+alter @vprobe2[acmag]=1
 alter @vprobe2[acphase]=0
 alter @iinjm[acmag]=$injection
 ac lin 3 0.1 99.9
@@ -131,10 +146,10 @@ print injection_copy2
 echo "injection_current = $injection"
 
 * noise of this sample, each device's contribution written for the model's blocks
-alter @vprobe1[acmag]=0
-alter @vprobe2[acmag]=0
-alter @iinjm[acmag]=0
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdp[acmag]=1
+alter @vdn[acmag]=0
 noise v(out,vref) vdp dec 10 0.5 150 1
 * the spectra lie in the plot before the integrated noise
 setplot previous

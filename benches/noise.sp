@@ -23,28 +23,34 @@ xr2copy4 r2c 0 0 ingmir_r2_segment
 
 .control
 * the figure is printed only when the operating point passes the guard (opguard.sp)
-* the operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
-* again by source stepping, then both ways with steps four times shorter, and the noise analysis
-* that follows repeats the method that held
+* the operating point comes from source stepping (steady.sp). One that ends off the guard is sought
+* again by a ramp in time, then both ways with steps four times shorter, and the noise analysis
+* that follows repeats the method that held, each from a reset circuit
 set settled = 0
 foreach step 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
 * the copies are measured in a 1 Hz ac run: at the end of the transient operating point the
 * 100-unit string still carried 0.4 % less than its dc current
+reset
+optran 0 0 $held_source $held_step 3m 1m
 ac lin 1 1 1
 let r1 = -1/real(i(vrsense))
 let r2 = -1/real(i(vr2sense))
 set r1_ohm = "$&r1"
 set r2_ohm = "$&r2"
+reset
+optran 0 0 $held_source $held_step 3m 1m
 noise v(out,vref) vdp lin 300 0.5 150 1
 setplot noise2
 

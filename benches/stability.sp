@@ -29,10 +29,10 @@ vinject3 xg j3 dc 0 ac 0
 iinject3 0 j3 dc 0 ac 0
 
 .control
-* Each code's operating point comes from a ramp in time (steady.sp) and must pass the guard
-* (opguard.sp), or its loops write no data file and the post script fails.
-* One that ends off the guard is sought again by source stepping, then both ways with steps
-* four times shorter, and the ac analyses that follow repeat the method that held.
+* Each code's operating point comes from source stepping (steady.sp) and must pass the guard
+* (opguard.sp), or its loops write no data file and the post script fails. One that ends off
+* the guard is sought again by a ramp in time, then both ways with steps four times shorter,
+* and the ac analyses that follow repeat the method that held, each from a reset circuit.
 foreach code 00 01 10 11
   let bit1 = floor($code/10)
   let bit0 = $code - 10*bit1
@@ -40,13 +40,15 @@ foreach code 00 01 10 11
   alterparam code1=$&bit1
   set settled = 0
   foreach step 2u 0.5u
-    foreach sourcestep 0 1
+    foreach sourcestep 1 0
       if $settled eq 0
         reset
         optran 0 0 $sourcestep $step 3m 1m
         op
         let ok = op_ok(v(x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(out1), v(inp), v(out2), v(inn))
         set settled = "$&ok"
+        set held_source = $sourcestep
+        set held_step = $step
       end
     end
   end
@@ -63,6 +65,8 @@ foreach code 00 01 10 11
         set mode = dm
         set sign = -1
       end
+      reset
+      optran 0 0 $held_source $held_step 3m 1m
       alter @iinject1[acmag]=0
       alter @iinject2[acmag]=0
       alter @vinject3[acmag]=0
@@ -74,6 +78,8 @@ foreach code 00 01 10 11
       let tv = -(v(out1) + $sign*v(out2))/(v(fb1) + $sign*v(fb2))
       set voltage_run = $curplot
 
+      reset
+      optran 0 0 $held_source $held_step 3m 1m
       alter @vinject1[acmag]=0
       alter @vinject2[acmag]=0
       alter @iinject1[acmag]=1
@@ -92,6 +98,8 @@ foreach code 00 01 10 11
 
   * a3
   if $settled
+    reset
+    optran 0 0 $held_source $held_step 3m 1m
     alter @vinject1[acmag]=0
     alter @vinject2[acmag]=0
     alter @iinject1[acmag]=0
@@ -102,6 +110,8 @@ foreach code 00 01 10 11
     let tv = -v(x)/v(xg)
     set voltage_run = $curplot
 
+    reset
+    optran 0 0 $held_source $held_step 3m 1m
     alter @vinject3[acmag]=0
     alter @iinject3[acmag]=1
     ac dec 50 10 100meg

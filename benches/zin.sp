@@ -13,18 +13,20 @@ xdut vdd 0 inp inn vref ibias g0 g1 out ingmir
 
 .control
 * the figures are printed only when the operating point passes the guard (opguard.sp)
-* the operating point comes from a ramp in time (steady.sp). One that ends off the guard is sought
-* again by source stepping, then both ways with steps four times shorter, and the ac analyses that
-* follow repeat the method that held
+* the operating point comes from source stepping (steady.sp). One that ends off the guard is sought
+* again by a ramp in time, then both ways with steps four times shorter, and the ac analyses that
+* follow repeat the method that held, each from a reset circuit
 set settled = 0
 foreach step 2u 0.5u
-  foreach sourcestep 0 1
+  foreach sourcestep 1 0
     if $settled eq 0
       reset
       optran 0 0 $sourcestep $step 3m 1m
       op
       let ok = op_ok(v(xdut.x), v(vref), v(vdd), v(out)) and op_live(-i(vdd)) and op_follow(v(xdut.out1), v(inp), v(xdut.out2), v(inn))
       set settled = "$&ok"
+      set held_source = $sourcestep
+      set held_step = $step
     end
   end
 end
@@ -34,6 +36,8 @@ end
 * because rshunt=1e12 adds 1 pS at every node, the same order as the circuit's own.
 
 * differential drive
+reset
+optran 0 0 $held_source $held_step 3m 1m
 ac lin 3 49 51
 let yinp = -i(vdp)/v(inp)
 let yinn = -i(vdn)/v(inn)
@@ -53,6 +57,8 @@ set cinn_dm = "$&cinn_dm"
 * common-mode drive
 * this is the impedance that, with unequal electrode impedances, turns mains common mode into a
 * differential signal
+reset
+optran 0 0 $held_source $held_step 3m 1m
 alter @vdn[acmag]=0.5
 ac lin 3 49 51
 let yinp = -i(vdp)/v(inp)

@@ -55,10 +55,12 @@ def deck_text(name, header, netlist):
 def run_deck(name, folder, header, netlist):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(name, header, netlist))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes go to stderr unbuffered and would split the printed lines, so they have a file of their own
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=notes)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    noted = (folder / f"{name}.err").read_text(errors="replace")
+    errors = [line.strip() for line in (text + noted).splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name} deck failed (exit {result.returncode}): {'; '.join(errors[:3]) or 'see its log'}")
     return text
