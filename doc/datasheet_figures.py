@@ -678,7 +678,7 @@ def plot_ecg(run, data):
     bottom.set_ylabel("50 Hz residue (\u00b5V)")
     bottom.set_xlabel("Time (s)")
     top.legend(fontsize=8, loc="upper right")
-    top.set_title("ECG record through the model, tt, referred to the input")
+    top.set_title("ECG record through the model, tt, no mismatch, referred to the input")
     figure.subplots_adjust(bottom=0.2, hspace=0.1)
     stamp(figure, run, "Python error and noise model, tt")
     return png(figure, run, "ECG record")
