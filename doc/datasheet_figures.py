@@ -42,8 +42,10 @@ COMMAND_SOURCES = {
 # rows of a command bench that its own short ngspice deck measures on the transistors of its cells,
 # labelled by the netlists in that deck's cells.spice
 DECK_ROWS = {
-    "model_transistor_cmrr": "sample deck on the {label}",
-    "model_cmrr_agreement": "model against its sample deck on the {label}",
+    "model_transistor_cmrr": ("sample deck on the {label}",
+                              "come from the short ngspice deck that the {bench} bench runs on each sample"),
+    "model_cmrr_agreement": ("model against its sample deck on the {label}",
+                             "hold the model to the short ngspice deck that the {bench} bench runs on each sample"),
 }
 
 GAIN_CODES = (("00", 28), ("01", 34), ("10", 40))
@@ -357,7 +359,7 @@ def load_run(folder, config=None):
             row.source = netlist_label(netlists[bench])
         elif name in DECK_ROWS:
             row.deck_netlists = read_netlists(folder, bench)
-            row.source = DECK_ROWS[name].format(label=netlist_label(row.deck_netlists))
+            row.source = DECK_ROWS[name][0].format(label=netlist_label(row.deck_netlists))
         elif bench in COMMAND_SOURCES:
             row.source = COMMAND_SOURCES[bench]
         else:
@@ -400,11 +402,11 @@ def source_lines(run, rows):
     decks = {}
     for row in rows:
         if row.deck_netlists and row.values:
-            decks.setdefault(row.source, set()).add((row.bench, netlist_words(row.deck_netlists)))
+            verb = DECK_ROWS[row.name][1].format(bench=row.bench)
+            decks.setdefault(row.source, set()).add((verb, netlist_words(row.deck_netlists)))
     for label, found in sorted(decks.items()):
-        for bench, words in sorted(found):
-            lines.append(f"Rows marked {label} come from the short ngspice deck that the {bench} bench runs"
-                         f" on each sample, with {words}.")
+        for verb, words in sorted(found):
+            lines.append(f"Rows marked {label} {verb}, with {words}.")
     for bench, words in COMMAND_SOURCES.items():
         if bench != "model" and any(row.source == words for row in rows):
             lines.append(f"Rows marked {words} come from the {bench} bench.")

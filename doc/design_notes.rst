@@ -423,6 +423,11 @@ and does not gate.
   on the schematic (20 samples, ``signoff sim``). Kept. The figure on the extracted core is
   in the README.
 
+The row was met on the extracted core from issue 5 on (91.58 dB at tt in the clean-clone run
+of commit 039fef7). The clean-clone run of commit 7b77a33, after the margin work below, gives
+86.77 dB at tt sample 18 and 17 of 20 samples at or above 90 dB, so the row is missed again
+and stands in signoff/pending; the next section says why and what was tried.
+
 Buffer margin with the Miller capacitor's bottom plate on the output
 --------------------------------------------------------------------
 
@@ -625,7 +630,9 @@ ss_cold_cmhigh, ss_cold_cmlow, ss_hot and ff_hot, and the model (``signoff run
 signoff/ingmir.toml --only =spec --items=model_gain_40db`` on a patched copy) read 41.27,
 41.30, 41.30, 41.28 and 41.22 dB, with turn-round ratios of 1.323 to 1.329. gain_40db and
 model_gain_40db both failed at every corner. The fault has two entries in
-signoff/ingmir.toml, one for each row.
+signoff/ingmir.toml, one for each row. In the clean-clone CI run of commit 7b77a33 its two
+runs read 41.204 to 41.301 dB for gain_40db and 41.207 to 41.294 dB for model_gain_40db, the
+worst of each at ss_cold_cmlow, and both rows failed at all five corners.
 
 Model against the transistors
 -----------------------------
@@ -984,3 +991,82 @@ fails the guard can still meet the endless loop; no such sample was seen in the 
 The model bench merged ngspice's standard error into its decks' logs, and the notes of
 source stepping, written unbuffered, split a printed line (``common_a2_mid``); the decks'
 notes now go to a file of their own, which is searched for errors with the log.
+
+CMRR margin on the extracted core
+---------------------------------
+
+The plan asks for 86 dB of CMRR at 50 Hz on the worst extracted sample (the limit is 76 dB).
+The clean-clone CI run of commit 7b77a33 (``signoff run signoff/ingmir_core.toml`` and
+``signoff/ingmir.toml``, extracted core) gives 84.42 dB at ss_cold_cmlow sample 18, 84.99 dB
+at ss_cold_cmhigh, 86.67 dB at ss_hot and 86.77 dB at tt on the same seed; the next worst
+sample of the 100 is 87.25 dB (ss_cold_cmlow sample 12). Attempt 2 of the offset work above had 87.85 dB on the
+extracted core, but every change to the layout deals new mismatch draws, so the two worst
+samples are not the same devices.
+
+Sample 18 was split by device group on the extracted core with a scratch script (kept out of
+the project) that applies the method of ``analysis/contributions.py`` to the extracted
+netlist of the CI run: every kit device outside one group gets mult = 1e12, the groups being
+told apart by model and size, and the CMRR with that group's mismatch alone is compared with
+the whole sample's. Shares are common-mode gains over the whole sample's.
+
+.. list-table:: Sample 18, extracted core (dB and share of the common-mode gain)
+   :header-rows: 1
+
+   * - Mismatch in
+     - ss_cold_cmlow
+     - ss_cold_cmhigh
+     - tt
+   * - every device
+     - 84.42 (1.000)
+     - 84.99 (1.000)
+     - 86.77 (1.000)
+   * - no device
+     - 120.63 (0.015)
+     - 121.03 (0.016)
+     - 123.45 (0.015)
+   * - input pairs, upper devices
+     - 90.64 (0.489)
+     - 89.91 (0.567)
+     - 92.15 (0.539)
+   * - loads, lower devices
+     - 94.19 (0.324)
+     - 97.64 (0.233)
+     - 98.28 (0.266)
+   * - input pairs, lower devices
+     - 99.14 (0.184)
+     - 98.08 (0.221)
+     - 100.59 (0.204)
+   * - tails
+     - 108.40 (0.063)
+     - 108.50 (0.067)
+     - 108.06 (0.086)
+   * - every other group of the core, and A3 and the bias block
+     - below 0.04 each
+     - below 0.03 each
+     - below 0.04 each
+
+The upper devices of the self-cascoded input pairs (W = 25 um, L = 4 um a half) lead at every
+corner, so the seed is simply a large draw there, not a cold-corner effect. The common mode
+moves each pair's drain-to-source voltage one for one, because the drains sit a load's
+gate-source voltage below VDD, and a pair's mismatch then turns that into a differential
+current. The plan's guess, the tail's output conductance, was tested and is not the lever.
+
+Attempts, each ``signoff sim signoff/ingmir.toml cmrr stability --schematic --corner
+ss_cold_cmlow,ss_cold_cmhigh,ff_hot`` (60 samples) on a copy of commit 7b77a33 with one leaf
+change, against the unchanged schematic (worst CMRR 88.41 dB, common-mode loop 65.56 degrees
+at ff_hot, gain margin 11.31 dB):
+
+* Upper pair devices at L = 8 um: 89.07 dB, 62.53 degrees, 11.35 dB.
+* Upper pair devices at W = 50 um, L = 8 um: 91.42 dB, 55.71 degrees (below the 60 degree
+  limit), 9.48 dB.
+* Upper pair devices at W = 50 um, L = 4 um: 91.49 dB, 62.53 degrees, 9.79 dB.
+* Tails at W = 4.75 um, L = 20 um (same W/L, 2.5 times the length): 88.24 dB, 64.70
+  degrees, 10.18 dB.
+* Tails at W = 3.8 um, L = 16 um: 88.43 dB, 64.91 degrees, 10.41 dB.
+
+The wider upper device gains 3.1 dB on the schematic's worst sample, but its gate capacitance
+on FB costs the common-mode loop 3 degrees and 1.5 dB, below the plan's 65 degrees and 10 dB,
+and none of these was drawn. The target stays open in signoff/pending with its best extracted
+figure, 84.42 dB. What would meet both: the wider upper device with a larger Miller capacitor
+(a ninth and tenth MIM unit, which lowers the crossover), or a cascode that holds the pair's
+drain-to-source voltage against the common mode.
