@@ -1,7 +1,7 @@
 # device sizes from leaves/ingmir_buffer.spice and leaves/ingmir_r1.spice, w per finger
 array set size {
     pair_lower   {nfet_01v8     10   20  2}
-    pair_upper   {nfet_01v8     12.5 4   2}
+    pair_upper   {nfet_01v8     25   4   2}
     load_lower   {pfet_01v8_lvt 8    20  1}
     load_upper   {pfet_01v8_lvt 8    4   1}
     tail         {nfet_01v8     1.9  8   1}
@@ -10,9 +10,9 @@ array set size {
     sink         {nfet_01v8     2.5  20  1}
     sink_cascode {nfet_01v8_lvt 4    0.5 1}
 }
-set nulling_length 105
+set nulling_length 96
 set r1_length 28.6
-set miller {w 28.6 l 28.6 nx 2 ny 4}
+set miller {w 28.6 l 28.6 nx 3 ny 4}
 
 # generated device geometry
 # sizes are read as doubles because Tcl divides integers without a remainder

@@ -4,10 +4,10 @@ XMN5A s1 INP tail tail sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2 ; half of 800 um2,
 XMN5B s1 INP tail tail sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2 ; other half, common-centroid with XMN6A and XMN6B
 XMN6A s2 FB tail tail sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2 ; matches XMN5A
 XMN6B s2 FB tail tail sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2 ; matches XMN5B
-XMN1A n1 INP s1 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; wide upper device acts as a cascode, first-stage gain for the loop into R1
-XMN1B n1 INP s1 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; other half above XMN5B
-XMN2A n2 FB s2 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; matches XMN1A
-XMN2B n2 FB s2 tail sky130_fd_pr__nfet_01v8 W=25 L=4 nf=2 ; matches XMN1B
+XMN1A n1 INP s1 tail sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ; wide upper device acts as a cascode, first-stage gain for the loop into R1; 200 um2, because its mismatch led the worst CMRR sample of the extracted core at W=25
+XMN1B n1 INP s1 tail sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ; other half above XMN5B
+XMN2A n2 FB s2 tail sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ; matches XMN1A
+XMN2B n2 FB s2 tail sky130_fd_pr__nfet_01v8 W=50 L=4 nf=2 ; matches XMN1B
 * mirror load, self-cascoded, the lower device of each side a stack of two
 XMP7A q1 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; stack of two 8/20 halves the load's share of the offset against one, which leads it, because L=20 is the longest the lvt model bins take
 XMP7B p1 n2 q1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; lower half of the stack
@@ -21,8 +21,8 @@ XMP2B n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; matches XMP1B
 XMN3A tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=8 nf=1 ; half of 0.5 uA from the 100 nA unit, width set by simulation because narrow devices do not scale, halves interleaved with the other buffer's
 XMN3B tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.9 L=8 nf=1 ; other half
 * miller compensation, bottom plates on the nulling node
-XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=105 ; about 330 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop against the stacked load's mirror pole, the bottom plates and the wiring on OUT
-XC1A OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; one of eight units, 13 pF, sized with the nulling resistor for 65 degrees and 10 dB in the common-mode loop against the stacked load's mirror pole
+XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=96 ; about 300 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop against the stacked load's mirror pole, the bottom plates and the wiring on OUT
+XC1A OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; one of twelve units, 19.6 pF, sized with the nulling resistor for 65 degrees and 10 dB in the common-mode loop against the stacked load's mirror pole and the wide upper pair's gate on FB
 XC1B OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1C OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1D OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
@@ -30,6 +30,10 @@ XC1E OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1F OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1G OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 XC1H OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1I OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1J OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1K OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
+XC1L OUT nz sky130_fd_pr__cap_mim_m3_1 W=28.6 L=28.6 ; unit
 * class-a output
 XMP3A dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=12 nf=1 ; half of the driver for Iq plus signal current, 2.25 times the area of 4/8 because its mismatch with the copy reaches OUT as (G/2)·Iq·R1·Δ
 XMP3B dd n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=12 nf=1 ; other half

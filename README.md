@@ -38,7 +38,7 @@ select 28, 34 or 40 dB. The whole amplifier draws 4.97 uA with its 100 nA bias c
 
 | Block | Cell | Contents |
 |---|---|---|
-| A1, A2 | ingmir_buffer | Two-stage Miller OTA, NMOS input pair in a deep n-well with its body on the tail, pfet_01v8_lvt class-A driver with cascode, NMOS sink of Iq = 0.5 uA, copy CM with cascode, 13 pF Miller capacitor in eight MIM units with its bottom plate on the nulling node |
+| A1, A2 | ingmir_buffer | Two-stage Miller OTA, NMOS input pair in a deep n-well with its body on the tail, pfet_01v8_lvt class-A driver with cascode, NMOS sink of Iq = 0.5 uA, copy CM with cascode, 19.6 pF Miller capacitor in twelve MIM units with its bottom plate on the nulling node |
 | R1 | ingmir_r1 | One res_xhigh_po_1p41 of 42 kohm, the width and twice the length of an R2 unit |
 | Core | ingmir_core | A1, A2 and R1, drawn in Magic |
 | A3 | ingmir_a3 | Degenerated two-stage Miller OTA, cascoded turn-round mirror, R2 string of 21 kohm res_xhigh_po_1p41 units, transmission gates, gain decoder, pull-downs on G1 and G0 |
@@ -62,8 +62,8 @@ as D 7A 8A 8B 7B D. The drivers and copies of both buffers share one common-cent
 (D1 C1 C2 D2 D2 C2 C1 D1) with its cascode row, both with dummies. The tails, sink cascodes
 and sink stacks of A1 and A2 are interleaved below the islands in rows of the form
 D a1 a2 a2 a1 D. Each FB track ends beside its OUT trunk at the island's outer edge, R1
-with a dummy on each side lies at the bottom, and the two Miller arrays of 2 by 4 MIM units
-stand at the outer edges. The cell measures 302.9 by 157.2 um (47,613 um²).
+with a dummy on each side lies at the bottom, and the two Miller arrays of 3 by 4 MIM units
+stand at the outer edges. The cell measures 366.2 by 169.7 um (62,144 um²).
 
 ![Layout of ingmir_core](doc/ingmir_core_layout.png)
 
