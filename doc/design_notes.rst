@@ -424,9 +424,10 @@ and does not gate.
   in the README.
 
 The row was met on the extracted core from issue 5 on (91.58 dB at tt in the clean-clone run
-of commit 039fef7). The clean-clone run of commit 7b77a33, after the margin work below, gives
-86.77 dB at tt sample 18 and 17 of 20 samples at or above 90 dB, so the row is missed again
-and stands in signoff/pending; the next section says why and what was tried.
+of commit 039fef7). The clean-clone run of commit 7b77a33, after the offset and noise work
+below, gave 86.77 dB at tt sample 18, and that of commit 806054f, after the CMRR work below,
+87.68 dB at tt sample 3 with 17 of 20 samples at or above 90 dB. The row is missed and stands
+in signoff/pending; the section on the CMRR margin says what leads it.
 
 Buffer margin with the Miller capacitor's bottom plate on the output
 --------------------------------------------------------------------
@@ -630,9 +631,9 @@ ss_cold_cmhigh, ss_cold_cmlow, ss_hot and ff_hot, and the model (``signoff run
 signoff/ingmir.toml --only =spec --items=model_gain_40db`` on a patched copy) read 41.27,
 41.30, 41.30, 41.28 and 41.22 dB, with turn-round ratios of 1.323 to 1.329. gain_40db and
 model_gain_40db both failed at every corner. The fault has two entries in
-signoff/ingmir.toml, one for each row. In the clean-clone CI run of commit 7b77a33 its two
-runs read 41.204 to 41.301 dB for gain_40db and 41.207 to 41.294 dB for model_gain_40db, the
-worst of each at ss_cold_cmlow, and both rows failed at all five corners.
+signoff/ingmir.toml, one for each row. In the clean-clone CI run of commit 806054f its two
+runs read 41.239 to 41.326 dB for gain_40db and 41.242 to 41.319 dB for model_gain_40db, the
+worst of each at ss_cold_cmhigh, and both rows failed at all five corners.
 
 Model against the transistors
 -----------------------------
@@ -819,8 +820,12 @@ Attempts, each on ``signoff sim`` runs of 2026-12-25 (double-injection stability
   offset`` on the extracted core (commit 7f22824) gave a worst offset of 0.1235 V (ss_hot
   sample 12, 0.118 to 0.124 V at the five corners), the common-mode loop 65.76 degrees at
   ff_hot and at least 10.63 dB of gain margin. ``signoff sim signoff/ingmir.toml noise idd``
-  on the same tree gave 3.994 uVrms at ss_hot and 4.97 uA at tt. The figures of the
-  clean-clone CI run are in the README.
+  on the same tree gave 3.994 uVrms at ss_hot and 4.97 uA at tt. The clean-clone run of
+  that design (commit 7b77a33) gave the same offset and noise, 0.1235 V and 3.994 uVrms.
+* The CMRR work below then doubled the width of the pair's upper devices and took the Miller
+  capacitor to twelve units with the nulling resistor at 96 um. The clean-clone run of commit
+  806054f gives a worst offset of 0.0883 V (ss_cold_cmlow sample 12) and 4.193 uVrms at
+  ss_hot, both inside their targets; its figures are in the README.
 
 The offset's worst sample moves with the order in which the extraction lists the devices,
 because the kit draws each device's mismatch in that order, so a layout change deals a new set
@@ -999,9 +1004,9 @@ The plan asks for 86 dB of CMRR at 50 Hz on the worst extracted sample (the limi
 The clean-clone CI run of commit 7b77a33 (``signoff run signoff/ingmir_core.toml`` and
 ``signoff/ingmir.toml``, extracted core) gives 84.42 dB at ss_cold_cmlow sample 18, 84.99 dB
 at ss_cold_cmhigh, 86.67 dB at ss_hot and 86.77 dB at tt on the same seed; the next worst
-sample of the 100 is 87.25 dB (ss_cold_cmlow sample 12). Attempt 2 of the offset work above had 87.85 dB on the
-extracted core, but every change to the layout deals new mismatch draws, so the two worst
-samples are not the same devices.
+sample of the 100 is 87.25 dB (ss_cold_cmlow sample 12). Attempt 2 of the offset work above
+had 87.85 dB on the extracted core, but every change to the layout deals new mismatch draws,
+so the two worst samples are not the same devices.
 
 Sample 18 was split by device group on the extracted core with a scratch script (kept out of
 the project) that applies the method of ``analysis/contributions.py`` to the extracted
@@ -1049,7 +1054,8 @@ The upper devices of the self-cascoded input pairs (W = 25 um, L = 4 um a half) 
 corner, so the seed is simply a large draw there, not a cold-corner effect. The common mode
 moves each pair's drain-to-source voltage one for one, because the drains sit a load's
 gate-source voltage below VDD, and a pair's mismatch then turns that into a differential
-current. The plan's guess, the tail's output conductance, was tested and is not the lever.
+current. The plan names the tail's output conductance; longer tails, which lower it, did not
+move the worst schematic sample (below).
 
 Attempts, each ``signoff sim signoff/ingmir.toml cmrr stability --schematic --corner
 ss_cold_cmlow,ss_cold_cmhigh,ff_hot`` (60 samples) on a copy of commit 7b77a33 with one leaf
@@ -1065,8 +1071,44 @@ at ff_hot, gain margin 11.31 dB):
 * Tails at W = 3.8 um, L = 16 um: 88.43 dB, 64.91 degrees, 10.41 dB.
 
 The wider upper device gains 3.1 dB on the schematic's worst sample, but its gate capacitance
-on FB costs the common-mode loop 3 degrees and 1.5 dB, below the plan's 65 degrees and 10 dB,
-and none of these was drawn. The target stays open in signoff/pending with its best extracted
-figure, 84.42 dB. What would meet both: the wider upper device with a larger Miller capacitor
-(a ninth and tenth MIM unit, which lowers the crossover), or a cascode that holds the pair's
-drain-to-source voltage against the common mode.
+on FB costs the common-mode loop 3 degrees and 1.5 dB, below the plan's 65 degrees and 10 dB.
+A larger Miller capacitor lowers the crossover and wins the phase back, and the nulling
+resistor then trades phase for gain margin. On the schematic with the wide upper device and
+the nulling resistor at 105 um, ten units gave 69.64 degrees and 9.88 dB and twelve units
+74.93 degrees and 9.94 dB; twelve units with the resistor at 100 um gave 72.22 degrees and
+10.77 dB (stability at five corners), with the lowest bandwidth at 2.79 kHz (ff_hot). The
+worst CMRR of those runs is not comparable with the others, because added capacitors take
+their own mismatch draws and shift every later device's.
+
+Drawn, on the extracted core (``signoff run signoff/ingmir_core.toml`` and ``signoff sim
+signoff/ingmir.toml stability``, each on the working tree):
+
+* Upper devices at W = 50 um, ten Miller units as arrays of 2 by 5, nulling resistor at
+  100 um: LVS failed. In each array the lowest unit of one column had its top plate apart
+  from OUT; 2 by 6 failed the same way, and the cause in the generated array was not traced.
+  Arrays of 3 by 4 (twelve units) pass LVS. The extraction of the failed layout is not used
+  for any figure.
+* Twelve units as 3 by 4 with the resistor at 100 um: DRC failed, because the resistor's upper
+  contact came within 0.25 um of a via of its own n1 track (metal 3 and 4 spacing). At 102 um
+  it passed DRC and LVS (91 devices), cmrr_50hz was 87.30 dB at worst (ss_hot sample 3, 100
+  samples), the common-mode loop 73.63 degrees at ff_hot, but the gain margin 9.80 dB at
+  ss_cold_cmlow, below the plan's 10 dB.
+* The present design, the resistor at 96 um: 70.31 degrees at ff_hot and at least 10.88 dB
+  (ss_cold_cmhigh), DRC and LVS clean.
+
+The clean-clone CI run of commit 806054f (both configurations, extracted core) gives
+cmrr_50hz 87.305 dB at worst (ss_hot sample 3; 87.30 to 87.97 dB for the worst sample of
+each corner, medians 94.5 to 96.1 dB), so the 86 dB target is met. The same run gives the
+worst offset 0.0883 V (ss_cold_cmlow sample 12), the noise 4.193 uVrms at ss_hot, 4.967 uA
+at tt, the common-mode loop 70.31 degrees at ff_hot with at least 10.88 dB, and the lowest
+bandwidth 2.66 kHz at ff_hot. The input capacitance went from 289 to 432 fF at tt
+(differential drive) with the wider upper devices. The noise rose from 3.99 uVrms; the
+noise split of the new design was not run.
+
+The worst sample of that run was split again with the scratch script (upper devices now
+25 um a finger). At ss_hot sample 3 the tails give 0.934 of the common-mode gain (87.89 dB
+alone), the lower loads 0.085 and no other group over 0.035; at tt sample 3, the worst tt
+sample of cmrr_typical_stretch, the tails give 0.938. The tails are the smallest devices in
+the pair's path (W = 1.9 um, L = 8 um a half), and more tail area is the next lever for the
+stretch row. It was not tried here: on the first attempts above, on other draws, longer tails
+did not move the worst sample.
