@@ -4,13 +4,13 @@ array set size {
     pair_upper   {nfet_01v8     25   4   2}
     load_lower   {pfet_01v8_lvt 8    20  1}
     load_upper   {pfet_01v8_lvt 8    4   1}
-    tail         {nfet_01v8     1.9  8   1}
+    tail         {nfet_01v8     4.75 20  1}
     driver       {pfet_01v8_lvt 6    12  1}
     cascode      {pfet_01v8_lvt 4    1   1}
     sink         {nfet_01v8     2.5  20  1}
     sink_cascode {nfet_01v8_lvt 4    0.5 1}
 }
-set nulling_length 96
+set nulling_length 92
 set r1_length 28.6
 set miller {w 28.6 l 28.6 nx 3 ny 4}
 

@@ -63,7 +63,7 @@ as D 7A 8A 8B 7B D. The drivers and copies of both buffers share one common-cent
 and sink stacks of A1 and A2 are interleaved below the islands in rows of the form
 D a1 a2 a2 a1 D. Each FB track ends beside its OUT trunk at the island's outer edge, R1
 with a dummy on each side lies at the bottom, and the two Miller arrays of 3 by 4 MIM units
-stand at the outer edges. The cell measures 366.2 by 169.7 um (62,144 um²).
+stand at the outer edges. The cell measures 366.2 by 172.5 um (63,187 um²).
 
 ![Layout of ingmir_core](doc/ingmir_core_layout.png)
 
