@@ -425,9 +425,10 @@ and does not gate.
 
 The row was met on the extracted core from issue 5 on (91.58 dB at tt in the clean-clone run
 of commit 039fef7). The clean-clone run of commit 7b77a33, after the offset and noise work
-below, gave 86.77 dB at tt sample 18, and that of commit 806054f, after the CMRR work below,
-87.68 dB at tt sample 3 with 17 of 20 samples at or above 90 dB. The row is missed and stands
-in signoff/pending; the section on the CMRR margin says what leads it.
+below, gave 86.77 dB at tt sample 18, and that of commit 806054f, after the first CMRR work
+below, 87.68 dB at tt sample 3 with 17 of 20 samples at or above 90 dB, led by the tails.
+With the larger tails the clean-clone run of commit 3d1c0c2 gives 95.13 dB at tt sample 8,
+so the row is met again (section CMRR margin on the extracted core).
 
 Buffer margin with the Miller capacitor's bottom plate on the output
 --------------------------------------------------------------------
@@ -631,8 +632,8 @@ ss_cold_cmhigh, ss_cold_cmlow, ss_hot and ff_hot, and the model (``signoff run
 signoff/ingmir.toml --only =spec --items=model_gain_40db`` on a patched copy) read 41.27,
 41.30, 41.30, 41.28 and 41.22 dB, with turn-round ratios of 1.323 to 1.329. gain_40db and
 model_gain_40db both failed at every corner. The fault has two entries in
-signoff/ingmir.toml, one for each row. In the clean-clone CI run of commit 806054f its two
-runs read 41.239 to 41.326 dB for gain_40db and 41.242 to 41.319 dB for model_gain_40db, the
+signoff/ingmir.toml, one for each row. In the clean-clone CI run of commit 3d1c0c2 its two
+runs read 41.233 to 41.325 dB for gain_40db and 41.236 to 41.319 dB for model_gain_40db, the
 worst of each at ss_cold_cmhigh, and both rows failed at all five corners.
 
 Model against the transistors
@@ -825,7 +826,9 @@ Attempts, each on ``signoff sim`` runs of 2026-12-25 (double-injection stability
 * The CMRR work below then doubled the width of the pair's upper devices and took the Miller
   capacitor to twelve units with the nulling resistor at 96 um. The clean-clone run of commit
   806054f gives a worst offset of 0.0883 V (ss_cold_cmlow sample 12) and 4.193 uVrms at
-  ss_hot, both inside their targets; its figures are in the README.
+  ss_hot, both inside their targets.
+* Last, the tails went to W = 4.75 um, L = 20 um and the nulling resistor to 92 um (CMRR
+  section below). The figures of the present design are in the README.
 
 The offset's worst sample moves with the order in which the extraction lists the devices,
 because the kit draws each device's mismatch in that order, so a layout change deals a new set
@@ -1093,8 +1096,8 @@ signoff/ingmir.toml stability``, each on the working tree):
   it passed DRC and LVS (91 devices), cmrr_50hz was 87.30 dB at worst (ss_hot sample 3, 100
   samples), the common-mode loop 73.63 degrees at ff_hot, but the gain margin 9.80 dB at
   ss_cold_cmlow, below the plan's 10 dB.
-* The present design, the resistor at 96 um: 70.31 degrees at ff_hot and at least 10.88 dB
-  (ss_cold_cmhigh), DRC and LVS clean.
+* The resistor at 96 um: 70.31 degrees at ff_hot and at least 10.88 dB (ss_cold_cmhigh), DRC
+  and LVS clean (commit 806054f).
 
 The clean-clone CI run of commit 806054f (both configurations, extracted core) gives
 cmrr_50hz 87.305 dB at worst (ss_hot sample 3; 87.30 to 87.97 dB for the worst sample of
@@ -1109,6 +1112,25 @@ The worst sample of that run was split again with the scratch script (upper devi
 25 um a finger). At ss_hot sample 3 the tails give 0.934 of the common-mode gain (87.89 dB
 alone), the lower loads 0.085 and no other group over 0.035; at tt sample 3, the worst tt
 sample of cmrr_typical_stretch, the tails give 0.938. The tails are the smallest devices in
-the pair's path (W = 1.9 um, L = 8 um a half), and more tail area is the next lever for the
-stretch row. It was not tried here: on the first attempts above, on other draws, longer tails
-did not move the worst sample.
+the pair's path (W = 1.9 um, L = 8 um a half). On the first attempts above, on other draws,
+longer tails had not moved the worst sample, because the tails did not lead it there.
+
+Tails at W = 4.75 um, L = 20 um (the same W/L, 6.25 times the area), on a copy of commit
+70a515c with that leaf change alone: ``signoff sim signoff/ingmir.toml cmrr stability idd
+--schematic --corner tt,ss_cold_cmlow,ff_hot`` moved the worst CMRR of the 60 samples from
+86.04 to 93.10 dB on the same draws, the supply current at tt from 4.966 to 5.132 uA, and the
+common-mode loop from 70.01 to 69.16 degrees with the gain margin from 11.47 to 10.37 dB.
+Drawn with the nulling resistor at 92 um to win the gain margin back, the extracted core gave
+DRC and LVS clean (91 devices), cmrr_50hz 92.39 dB at worst (ss_cold_cmlow sample 1, 100
+samples), the common-mode loop 66.94 degrees at ff_hot with at least 10.27 dB, 5.133 uA at
+tt and 4.056 uVrms at ss_hot (``signoff run signoff/ingmir_core.toml`` and ``signoff sim
+signoff/ingmir.toml stability idd noise bandwidth`` on the working tree). This is the
+present design.
+
+The clean-clone CI run of commit 3d1c0c2 (both configurations, extracted core, 17 min 58 s)
+gives cmrr_50hz 92.391 dB at worst (ss_cold_cmlow sample 1; the worst sample of each corner
+from 92.39 to 95.50 dB, medians 100.6 to 102.7 dB), cmrr_typical_stretch 95.13 dB (tt sample
+8), the worst offset 0.108 V (ss_cold_cmlow sample 7), 4.056 uVrms at ss_hot, 5.133 uA at
+tt, the common-mode loop 66.94 degrees at ff_hot with at least 10.27 dB, and the lowest
+bandwidth 3.01 kHz (ff_hot). The offset rose from 0.088 V with the new draws; it was not
+split again.
