@@ -6,10 +6,10 @@
 * (hundreds of volts across a unit) with X and OUT in range and the buffers dead, which the
 * guard refuses; a ramp in time reaches the state that the circuit reaches at power-up.
 * Source stepping goes first because ngspice's transient method has no floor on its step
-* outside a tran analysis: where it fails to converge it halves its step for ever. On ss_hot
+* outside a tran analysis: where it fails to converge it cuts its step for ever. On ss_hot
 * sample 7 of the cmrr bench (extracted core) it ran 14 minutes at 2 us steps without ending.
 * Every ac or noise analysis finds its operating point again; source stepping started from the
-* state that the last analysis left can end elsewhere (ss_hot sample 19 of the same run: a
+* state that the last analysis left can end elsewhere (ss_hot sample 19 in a signoff sim run: a
 * differential gain of -160 dB after a guarded point), so each bench resets the circuit and
 * repeats the method that held before every analysis.
 vdd vdd 0 {vdd}

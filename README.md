@@ -93,7 +93,7 @@ The slack at both corners is timed with the flow's one typical-RC extraction.
 ## Results
 
 The figures below come from the `.ci/run` of a clean clone of commit 3d1c0c2 on
-2026-12-25 (the commits after it change documents and the pending list,
+2026-12-25 (the commits after it change documents, comments and the pending list,
 not the circuits or benches), whose `make test` runs `signoff run signoff/ingmir_core.toml` and `signoff run
 signoff/ingmir.toml`. Every transistor row simulates the whole amplifier with the core extracted from its
 layout (capacitance only), and A3 and the bias block as schematics with junction areas and
