@@ -974,17 +974,19 @@ sample 7 of the cmrr bench (extracted core) had run 14 minutes in its first oper
 deck ended in seconds without the compatibility mode that signoff's spiceinit selects
 (``ngbehavior=hsa``), so it was run again with that spiceinit: steps of 1, 2 and 5 us and
 a transient of 0.1 ms in all each ran on past a minute, while source stepping passed the
-guard in 6 s with a CMRR of 93.67 dB. The cause is in ngspice's transient operating point:
-its step floor is the transient analysis' minimum step, which only a ``tran`` sets, so in an
-``op``, ``ac`` or ``noise`` job the floor is zero and a point that does not converge divides
-its step by eight for ever instead of failing. Inside a ``tran 1n 2n`` the same sample's
-transient operating point ended normally, which fits that reading.
+guard in 6 s with a CMRR of 93.67 dB. The likely cause, as read in ngspice's public source
+(the transient operating point in cktop.c and the job set-up; the binary here was not traced):
+the step floor of the transient operating point is the transient analysis' minimum step,
+which only a ``tran`` sets, so in an ``op``, ``ac`` or ``noise`` job the floor is zero and a
+point that does not converge divides its step by eight for ever instead of failing. Inside a
+``tran 1n 2n`` the same sample's transient operating point ended normally, which fits that
+reading.
 
 Source stepping first was not enough on its own. ``signoff sim signoff/ingmir.toml cmrr
 --corner ss_hot`` then printed a differential gain of -160 dB at sample 19: its guarded
-operating point was live, but each ``ac`` finds its operating point again, and source
-stepping that starts from the state the last analysis left ended with the buffers dead. The
-transient method had hidden this, because it clears every node and state before its ramp.
+operating point was live, but each ``ac`` finds its operating point again, and there source
+stepping ended with the buffers dead; after a ``reset`` it ends where the guarded point did.
+What carries over from one analysis to the next was not traced.
 
 Fix: every bench (gain, cmrr, noise, psrr, zin, bandwidth, stability and the model's four
 decks) seeks its operating point by source stepping first and by the ramp only where that
@@ -994,8 +996,10 @@ method that held, with the alterations that analysis needs. The same ss_hot run 
 at sample 18, where the stopped CI run had printed 86.65 dB), none of them needing the ramp.
 ``signoff sim signoff/ingmir.toml gain noise psrr zin bandwidth stability --corner tt`` took
 29 s; those benches were not run with the ramp on this design, so the two methods' figures
-were compared on the CMRR samples above only. The ramp is still the fallback, so a sample on which source stepping
-fails the guard can still meet the endless loop; no such sample was seen in the final run.
+were compared on the CMRR samples above only. The ramp is still the fallback, so a sample on
+which source stepping fails the guard can still meet the endless loop; where signoff noted the
+fallback in later runs (ss_hot sample 9 of the cmrr bench, in a run of the drawn core on the
+way to commit 806054f), it ended.
 The model bench merged ngspice's standard error into its decks' logs, and the notes of
 source stepping, written unbuffered, split a printed line (``common_a2_mid``); the decks'
 notes now go to a file of their own, which is searched for errors with the log.
