@@ -1004,6 +1004,12 @@ The model bench merged ngspice's standard error into its decks' logs, and the no
 source stepping, written unbuffered, split a printed line (``common_a2_mid``); the decks'
 notes now go to a file of their own, which is searched for errors with the log.
 
+The cascade and the reset before each analysis are written out in every deck (the cascade in
+14 places, the reset in 35), because ngspice's control language has no procedures. A command
+file on the source path does not serve: ngspice reads a file named as a command as a new
+circuit and drops the one being simulated (tried with a two-line file under the sourcepath
+that signoff's spiceinit sets). A change to the method must therefore be made in every deck.
+
 CMRR margin on the extracted core
 ---------------------------------
 

@@ -10,8 +10,10 @@ array set size {
     sink         {nfet_01v8     2.5  20  1}
     sink_cascode {nfet_01v8_lvt 4    0.5 1}
 }
+# at 100 um the nulling resistor's upper contact came within 0.25 um of a via of its n1 track
 set nulling_length 92
 set r1_length 28.6
+# twelve units as 3 by 4: arrays of 2 by 5 and 2 by 6 left one unit's top plate off OUT in LVS
 set miller {w 28.6 l 28.6 nx 3 ny 4}
 
 # generated device geometry

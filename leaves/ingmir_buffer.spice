@@ -18,7 +18,7 @@ XMP8B p2 n2 q2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ; matches XMP7B
 XMP2A n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; matches XMP1A
 XMP2B n2 n2 p2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ; matches XMP1B
 * tail
-XMN3A tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=20 nf=1 ; half of 0.5 uA from the 100 nA unit, W/L of the 1.9/8 set by simulation because narrow devices do not scale, 95 um2 because its mismatch led the worst CMRR sample at 1.9/8, halves interleaved with the other buffer's
+XMN3A tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=20 nf=1 ; half of the tail, 0.26 uA at tt from the 100 nA unit (0.25 uA set by simulation at 1.9/8, because narrow devices do not scale, kept in W/L), 95 um2 because its mismatch led the worst CMRR sample at 1.9/8, halves interleaved with the other buffer's
 XMN3B tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.75 L=20 nf=1 ; other half
 * miller compensation, bottom plates on the nulling node
 XR1 n1 nz VSS sky130_fd_pr__res_xhigh_po_0p69 L=92 ; about 290 kohm in one piece, well above 1/gm of the driver so the left-half-plane zero leads the common-mode loop against the stacked load's mirror pole, the bottom plates and the wiring on OUT
