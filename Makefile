@@ -41,14 +41,16 @@ build/spice/ingmir_bias.spice: build/xschem/ingmir_bias.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-layout: build/layout/ingmir_core.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
 
 # magic exits 0 when the script fails, so an old GDS must not survive a failed run
-build/layout/ingmir_core.gds: layout/ingmir_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		$(CURDIR)/layout/ingmir_core.tcl < /dev/null
+		$(CURDIR)/$< < /dev/null
 	@test -s $@
 
 layout-png: build/layout/ingmir_core.gds

@@ -11,7 +11,15 @@ XMP2 n2 n2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10 nf=1 ; matches XMP1
 XMN3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.7 L=8 nf=1 ; 0.2 uA from the 100 nA unit
 * miller compensation
 XR3 n1 nz VSS sky130_fd_pr__res_xhigh_po_1p41 L=28.7 ; about 1/gm of the driver
-XC1 OUT nz sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF for a crossover near 10 kHz
+XC1A OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; one of nine units, 10 pF for a crossover near 10 kHz, split because the kit's MIM generator stops at 30 um a side
+XC1B OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1C OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1D OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1E OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1F OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1G OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1H OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
+XC1I OUT nz sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 ; unit
 * class-a output
 XMP3 OUT n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ; weak inversion so OUT reaches 1.31 V at 1.62 V
 XMN4 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=9.6 L=8 nf=1 ; 1.4 uA for 1 Mohm and the R2 string at full swing
