@@ -41,12 +41,12 @@ build/spice/ingmir_bias.spice: build/xschem/ingmir_bias.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/ingmir_*.tcl))
 
 layout: $(LAYOUTS)
 
 # magic exits 0 when the script fails, so an old GDS must not survive a failed run
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
