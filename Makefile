@@ -53,8 +53,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 		$(CURDIR)/$< < /dev/null
 	@test -s $@
 
-layout-png: build/layout/ingmir_core.gds
-	$(PYTHON_EXE) doc/layout_png.py $< doc/ingmir_core_layout.png
+layout-png: $(LAYOUTS)
+	for gds in $^; do $(PYTHON_EXE) doc/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit $$?; done
 
 # the datasheet's tables and plots and the README's results table, from the last whole run
 datasheet-figures:
@@ -63,10 +63,11 @@ datasheet-figures:
 pytest:
 	python3 -m pytest -q tests
 
-# the drawn core is signed off on its own first, then simulated extracted in the whole amplifier
+# each drawn block is signed off on its own first, then simulated extracted in the whole amplifier
+BLOCK_CONFIGS := signoff/ingmir_core.toml signoff/ingmir_a3.toml signoff/ingmir_bias.toml
+
 signoff: netlists layout
-	signoff run signoff/ingmir_core.toml
-	signoff run signoff/ingmir.toml
+	for config in $(BLOCK_CONFIGS) signoff/ingmir.toml; do signoff run $$config || exit $$?; done
 
 test: check-schematics netlists layout pytest signoff
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw doc/ingmir_core_layout.png from build/layout/ingmir_core.gds (make layout-png)."""
+"""Draw a block's layout picture, such as doc/ingmir_core_layout.png from build/layout/ingmir_core.gds (make layout-png)."""
 
 import argparse
 import os
