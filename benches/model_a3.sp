@@ -1,8 +1,9 @@
 * ingmir model parameters, A3: turn-round ratio, loop gain and transimpedance, and the whole
 * amplifier's gain at 50 Hz
 * The model's command (model/bench.py) includes this body after the corner's header, the cells,
-* spice/ingmir.spice, rig.sp, steady.sp, opguard.sp and electrodes.sp, with a loop probe at XG and
-* current injections at X and at the turn-round mirror input.
+* spice/ingmir.spice, the R2 segment and gate leaves, rig.sp, steady.sp, opguard.sp and
+* electrodes.sp, with a loop probe at XG and current injections at X and at the turn-round mirror
+* input.
 
 vcmac cmx cm dc 0 ac 0
 vdp ep cmx dc 0 ac 0

@@ -3,6 +3,8 @@
 .include rig.sp
 .include steady.sp
 .include opguard.sp
+* the R2 copies take the leaf's own netlist, because the extracted A3 is flat and has no segment inside
+.include ../build/xschem/ingmir_r2_segment.spice
 
 vdp ep cm dc 0 ac 1
 rleadp ep inp 1k

@@ -18,8 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "core": ["benches/rig.sp", "benches/steady.sp", "benches/opguard.sp", "benches/electrodes.sp",
              "benches/model_core.sp"],
-    "a3": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
-           "benches/electrodes.sp", "benches/model_a3.sp"],
+    "a3": ["spice/ingmir.spice", "build/xschem/ingmir_r2_segment.spice", "build/xschem/ingmir_tgate.spice",
+           "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp", "benches/electrodes.sp",
+           "benches/model_a3.sp"],
     "noise": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
               "benches/model_noise.sp"],
     "sample": ["spice/ingmir.spice", "benches/rig.sp", "benches/steady.sp", "benches/opguard.sp",
@@ -27,13 +28,10 @@ DECKS = {
 }
 NOMINAL = ("core", "a3", "noise")
 CMRR_LIMIT_DB = 76.0
+# an extracted block is one flat subcircuit with renumbered devices, so noise is grouped by block
 NOISE_GROUPS = (
     ("core", re.compile(r"\.xcore\.")),
-    ("turn_round", re.compile(r"\.xa3\.xota\.xmn(5|6|7|8|9|10)\b")),
-    ("a3", re.compile(r"\.xa3\.xota\.")),
-    ("r2_string", re.compile(r"\.xa3\.xseg")),
-    ("switches", re.compile(r"\.xa3\.xsw")),
-    ("decoder", re.compile(r"\.xa3\.(xdec|xpd)")),
+    ("a3", re.compile(r"\.xa3\.")),
     ("bias", re.compile(r"\.xbias\.")),
 )
 COMPONENTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
