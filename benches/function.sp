@@ -1,5 +1,8 @@
 * ingmir whole circuit from a supply ramp: 5 mVpp at 40 Hz with 50 Hz common mode, G stepped 00 01 10 11
 .include ../spice/ingmir.spice
+* the blocks that stay schematic, for the drawn bias block's own configuration (signoff drops a listed cell's copy)
+.include ../build/spice/ingmir_core.spice
+.include ../build/spice/ingmir_a3.spice
 .include rig.sp
 .include ramp.sp
 .include opguard.sp
