@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+P 2 5 -40 -400 1320 -400 1320 380 -40 380 -40 -400 {}
 T {ingmir_bias} 40 260 0 0 0.6 0.6 {}
 T {bias lines from the 100 nA reference: VCASP for the copies' cascodes,
 VCASN for the sinks and the lvt cascodes} 40 320 0 0 0.3 0.3 {}
