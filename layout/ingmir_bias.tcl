@@ -19,13 +19,35 @@ proc tie_source {k x y side} {
     jump [expr {$x + $side * [column $k] / 2}] $y $rail
 }
 
+# D A B D, sources tied at the outer columns, drains on the inner ones
+proc matched_pair {k x_center y devices drains gate} {
+    global track ends
+    set pitch [expr {2 * [half_x $k]}]
+    set gate_y [expr {$y + ([pmos $k] ? -1 : 1) * [gate_y $k]}]
+    foreach n {0 1 2 3} device [list {} {*}$devices {}] drain [list {} {*}$drains {}] {
+        set x [expr {$x_center + ($n - 1.5) * $pitch}]
+        if {$device eq ""} {
+            dummy ${k}_dummy$n $k $x $y
+            continue
+        }
+        set inward [expr {$n == 1 ? 1 : -1}]
+        mos $device $k $x $y [ring_vias $k {viagt viagb}]
+        tie_source $k $x $y [expr {-$inward}]
+        set drain_x [expr {$x + $inward * [column $k] / 2}]
+        stub $drain_x $y $track($drain)
+        stub $x $gate_y $track($gate)
+        lappend ends($drain) $drain_x
+        lappend ends($gate) $x
+    }
+    foreach side {-1 1} {ringline [expr {$y + $side * [half_y $k]}] [expr {$x_center - 2 * $pitch}] [expr {$x_center + 2 * $pitch}]}
+}
+
 units internal
 load ingmir_bias
 
 # nmos row D MN1 MN2 D, then D MN3 D, the two groups level at their lower ring side
 set unit_pitch [expr {2 * [half_x unit]}]
 set sink_pitch [expr {2 * [half_x sink_unit]}]
-set pmos_pitch [expr {2 * [half_x pmos_unit]}]
 set row_half [expr {(4 * $unit_pitch + 0.6 + 3 * $sink_pitch) / 2}]
 set x_unit [expr {2 * $unit_pitch - $row_half}]
 set x_sink [expr {$row_half - 1.5 * $sink_pitch}]
@@ -41,21 +63,7 @@ set vdd_line [expr {$y_pmos + [half_y pmos_unit]}]
 set edge [expr {-$row_half - 0.5}]
 foreach net {IBIAS VCASP VCASN} {set ends($net) [list $edge]}
 
-foreach k {0 1 2 3} device {{} mn1 mn2 {}} drain {{} IBIAS VCASP {}} {
-    set x [expr {$x_unit + ($k - 1.5) * $unit_pitch}]
-    if {$device eq ""} {
-        dummy unit_dummy$k unit $x $y_unit
-        continue
-    }
-    set inward [expr {$k == 1 ? 1 : -1}]
-    mos $device unit $x $y_unit [ring_vias unit {viagt viagb}]
-    tie_source unit $x $y_unit [expr {-$inward}]
-    set drain_x [expr {$x + $inward * [column unit] / 2}]
-    stub $drain_x $y_unit $track($drain)
-    stub $x [expr {$y_unit + [gate_y unit]}] $track(IBIAS)
-    lappend ends($drain) $drain_x
-    lappend ends(IBIAS) $x
-}
+matched_pair unit $x_unit $y_unit {mn1 mn2} {IBIAS VCASP} IBIAS
 
 foreach k {0 1 2} {
     set x [expr {$x_sink + ($k - 1) * $sink_pitch}]
@@ -71,27 +79,10 @@ foreach k {0 1 2} {
     lappend ends(VCASN) $drain_x $x
 }
 ringline 0 [expr {-$row_half}] $row_half
-ringline $unit_top [expr {$x_unit - 2 * $unit_pitch}] [expr {$x_unit + 2 * $unit_pitch}]
 ringline $sink_top [expr {$x_sink - 1.5 * $sink_pitch}] [expr {$x_sink + 1.5 * $sink_pitch}]
 
-# pmos row D MP1 MP2 D, drains on the inner columns
-foreach k {0 1 2 3} device {{} mp1 mp2 {}} drain {{} VCASP VCASN {}} {
-    set x [expr {($k - 1.5) * $pmos_pitch}]
-    if {$device eq ""} {
-        dummy pmos_dummy$k pmos_unit $x $y_pmos
-        continue
-    }
-    set inward [expr {$k == 1 ? 1 : -1}]
-    mos $device pmos_unit $x $y_pmos [ring_vias pmos_unit {viagt viagb}]
-    tie_source pmos_unit $x $y_pmos [expr {-$inward}]
-    set drain_x [expr {$x + $inward * [column pmos_unit] / 2}]
-    stub $drain_x $y_pmos $track($drain)
-    stub $x [expr {$y_pmos - [gate_y pmos_unit]}] $track(VCASP)
-    lappend ends($drain) $drain_x
-    lappend ends(VCASP) $x
-}
-ringline [expr {$y_pmos - [half_y pmos_unit]}] [expr {-2 * $pmos_pitch}] [expr {2 * $pmos_pitch}]
-ringline $vdd_line [expr {-2 * $pmos_pitch}] [expr {2 * $pmos_pitch}]
+# pmos row D MP1 MP2 D
+matched_pair pmos_unit 0 $y_pmos {mp1 mp2} {VCASP VCASN} VCASP
 
 label_port VDD m1 0 $vdd_line
 label_port VSS m1 0 0
