@@ -32,7 +32,7 @@ def bench_deck(bench, stand_in, params, guard="opguard.sp"):
             line = f".include {ROOT / 'tests' / 'cases' / stand_in}"
             replaced += 1
         elif line.startswith(".include ../build/"):
-            # blocks that stay schematic in the core's own configuration; the stand-in is all of them
+            # blocks that stay schematic in a drawn block's own configuration; the stand-in is all of them
             continue
         elif line.startswith(".include opguard.sp"):
             line = f".include {guard}"
