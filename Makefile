@@ -7,19 +7,16 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CELLS := build/spice/ingmir_core.spice build/spice/ingmir_a3.spice build/spice/ingmir_bias.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics check-schematics pytest signoff test clean layout layout-png datasheet-figures
+.PHONY: all netlists schematic-png pytest signoff test clean layout layout-png datasheet-figures
 
 all: netlists layout
 	signoff sim signoff/ingmir.toml function --corner tt
 
 netlists: $(CELLS)
 
-# xschem views are drawn from the leaf netlists
-schematics:
-	python3 xschem/make_schematics.py leaves/*.spice
-
-check-schematics:
-	python3 xschem/make_schematics.py --check leaves/*.spice
+# doc/CELL_schematic.png of every leaf, from xschem's SVG export
+schematic-png:
+	python3 doc/schematic_png.py $(LEAVES)
 
 # xschem needs a .xschem folder in HOME, and undo in memory when many runs start at once
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -68,7 +65,7 @@ signoff: netlists layout
 	signoff run signoff/ingmir_core.toml
 	signoff run signoff/ingmir.toml
 
-test: check-schematics netlists layout pytest signoff
+test: netlists layout pytest signoff
 
 clean:
 	rm -rf build
