@@ -1,248 +1,424 @@
+import ast
+import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-SCRIPT = REPO / "xschem" / "make_schematics.py"
-SAMPLE = REPO / "tests" / "cases" / "leaf_sample.spice"
+XSCHEM = REPO / "xschem"
+CASES = REPO / "tests" / "cases" / "schematics"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_XSCHEM = PDK_ROOT / "sky130A" / "libs.tech" / "xschem"
-KIT_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-LEAVES = sorted((REPO / "leaves").glob("*.spice"))
+XSCHEMRC = PDK_ROOT / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 
-PIN_COUNTS = {
-    "sky130_fd_pr__nfet_01v8": 4,
-    "sky130_fd_pr__nfet_01v8_lvt": 4,
-    "sky130_fd_pr__pfet_01v8": 4,
-    "sky130_fd_pr__pfet_01v8_lvt": 4,
-    "sky130_fd_pr__res_xhigh_po": 3,
-    "sky130_fd_pr__res_xhigh_po_0p69": 3,
-    "sky130_fd_pr__res_xhigh_po_1p41": 3,
-    "sky130_fd_pr__cap_mim_m3_1": 2,
-}
-JUNCTION_PARAMETERS = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
+# a reason must start within this many xschem units of its device's origin
+REASON_DISTANCE = 300
+PORT_SYMBOLS = ("devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym")
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
-def generate(output, *leaves, check=False):
-    options = ["--check"] if check else []
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), "--output", str(output), *options, *map(str, leaves)],
-        capture_output=True, text=True, env={**os.environ, "PDK_ROOT": str(PDK_ROOT)})
+def leaves():
+    makefile = (REPO / "Makefile").read_text()
+    match = re.search(r"^LEAVES\s*:=(.*)$", makefile, re.M)
+    assert match, "the Makefile has no LEAVES line"
+    return match.group(1).split()
 
 
-def xschem(folder, schematic, netlist, library=None, top_is_subckt=True):
-    # xschem may exit 1 without a netlist when HOME has no .xschem folder
+# xschem file records
+
+def read_records(path):
+    assert path.is_file(), f"missing {path}"
+    text = path.read_text()
+    records = []
+    position = 0
+    while True:
+        while position < len(text) and text[position].isspace():
+            position += 1
+        if position == len(text):
+            return records
+        tag = text[position]
+        position += 1
+        fields = []
+        # C and T carry their symbol or text in braces ahead of the numbers
+        braces_wanted = 2 if tag in "CT" else 1
+        while braces_wanted:
+            while text[position] in " \t":
+                position += 1
+            if text[position] == "{":
+                start = position
+                depth = 0
+                while True:
+                    character = text[position]
+                    if character == "\\":
+                        position += 2
+                        continue
+                    depth += {"{": 1, "}": -1}.get(character, 0)
+                    position += 1
+                    if depth == 0:
+                        break
+                fields.append(text[start + 1:position - 1])
+                braces_wanted -= 1
+            else:
+                end = position
+                while not text[end].isspace():
+                    end += 1
+                fields.append(text[position:end])
+                position = end
+        records.append((tag, fields))
+
+
+def attribute(body, key):
+    match = re.search(rf'(?:^|\s){key}=("(?:[^"\\]|\\.)*"|\S+)', body)
+    return match.group(1).strip('"') if match else None
+
+
+def instances(path):
+    found = []
+    for tag, fields in read_records(path):
+        if tag == "C":
+            symbol, x, y, rotation, flip, body = fields
+            found.append({"symbol": symbol, "x": float(x), "y": float(y),
+                          "name": attribute(body, "name"), "lab": attribute(body, "lab")})
+    return found
+
+
+def texts(path):
+    found = []
+    for tag, fields in read_records(path):
+        if tag == "T":
+            body, x, y, rotation, flip, x_size, y_size, _ = fields
+            lines = body.replace("\\{", "{").replace("\\}", "}").split("\n")
+            # a character is about 25 units wide and a line 60 high at size 1
+            width = 25 * float(x_size) * max(len(line) for line in lines)
+            height = 60 * float(y_size) * len(lines)
+            left = float(x) - width if int(flip) and not int(rotation) else float(x)
+            found.append({"text": body, "box": (left, float(y), left + width, float(y) + height)})
+    return found
+
+
+def symbol_pins(path):
+    return [attribute(fields[5], "name") for tag, fields in read_records(path)
+            if tag == "B" and fields[0] == "5"]
+
+
+def schematic_ports(path):
+    return [item["lab"] for item in instances(path) if item["symbol"] in PORT_SYMBOLS]
+
+
+# netlists
+
+def netlist(schematic, folder):
+    assert schematic.is_file(), f"missing {schematic}"
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    environment = {**os.environ, "HOME": str(home), "PDK_ROOT": str(PDK_ROOT)}
-    if library:
-        environment["XSCHEM_USER_LIBRARY_PATH"] = str(library)
-    settings = "set undo_type memory"
-    if top_is_subckt:
-        settings += "; set top_is_subckt 1"
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(KIT_XSCHEM / "xschemrc"),
-               "--tcl", settings, "-o", str(folder), "-N", netlist, str(schematic)]
+    environment = {**os.environ, "HOME": str(home), "PDK_ROOT": str(PDK_ROOT),
+                   "XSCHEM_USER_LIBRARY_PATH": str(schematic.parent)}
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+               "--tcl", "set undo_type memory; set top_is_subckt 1",
+               "-o", str(folder), "-N", f"{schematic.stem}.spice", str(schematic)]
     result = subprocess.run(command, capture_output=True, text=True, env=environment,
                             stdin=subprocess.DEVNULL, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return (folder / netlist).read_text()
+    output = folder / f"{schematic.stem}.spice"
+    assert result.returncode == 0, f"xschem exited {result.returncode}: {result.stdout}{result.stderr}"
+    assert output.is_file() and output.stat().st_size, f"xschem wrote no netlist for {schematic}"
+    return output.read_text()
 
 
-def read_subckt(text, cell):
-    text = re.sub(r"\n\+", " ", text)
-    lines = [line.split(";")[0].strip() for line in text.splitlines()]
-    start = next(index for index, line in enumerate(lines)
-                 if line.lower().startswith(f".subckt {cell.lower()} "))
-    ports = lines[start].split()[2:]
-    devices = {}
-    for line in lines[start + 1:]:
+def spice_lines(text):
+    return [line.strip() for line in re.sub(r"\n\+", " ", text).splitlines()]
+
+
+def split_device(line):
+    head = re.split(r"\s\w+=", " " + line, maxsplit=1)[0].split()
+    parameters = dict(re.findall(r"(\w+)=('[^']*'|\"[^\"]*\"|\S+)", line[len(" ".join(head)):]))
+    return head[0], head[1:-1], head[-1], {key: value.strip("'\"") for key, value in parameters.items()}
+
+
+def subcircuit(text, cell):
+    lines = spice_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
+    assert len(starts) == 1, f"the netlist defines {cell} {len(starts)} times"
+    ports = lines[starts[0]].split()[2:]
+    devices = []
+    for line in lines[starts[0] + 1:]:
         if line.lower().startswith(".ends"):
             return ports, devices
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-        position = words.index(model)
-        assert position == PIN_COUNTS[model] + 1, line
-        parameters = dict(re.findall(r"(\w+)=('[^']*'|\S+)", line.split(model, 1)[1]))
-        devices[words[0]] = {"model": model, "nets": words[1:position], "parameters": parameters}
+        if line and not line.startswith(("*", ".")):
+            devices.append(split_device(line))
     raise AssertionError(f"no .ends for {cell}")
 
 
-def assert_equivalent(leaf, netlist, cell):
-    leaf_ports, leaf_devices = read_subckt(leaf, cell)
-    ports, devices = read_subckt(netlist, cell)
-    assert ports == leaf_ports
-    assert sorted(devices) == sorted(leaf_devices)
-
-    renamed = {}
-    for name, expected in leaf_devices.items():
-        found = devices[name]
-        assert found["model"] == expected["model"], name
-        for key in ("W", "L", "nf"):
-            default = "1" if key == "nf" and "fet" in expected["model"] else None
-            wanted = expected["parameters"].get(key, default)
-            if wanted is not None:
-                assert float(found["parameters"][key]) == float(wanted), (name, key)
-        assert found["parameters"].get("m", "1") == "1", name
-        if "fet" in expected["model"]:
-            for key in JUNCTION_PARAMETERS:
-                assert key in found["parameters"], (name, key)
-
-        # internal nets may be renamed, but only one to one
-        for old, new in zip(expected["nets"], found["nets"]):
-            if old in leaf_ports or new in leaf_ports:
-                assert old == new, (name, old, new)
-            else:
-                assert renamed.setdefault(old, new) == new, (name, old, new)
-    assert len(set(renamed.values())) == len(renamed)
+def evaluate(expression, parameters):
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name):
+            return float(parameters[node.id])
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = value(node.left), value(node.right)
+            return {ast.Add: left + right, ast.Sub: left - right,
+                    ast.Mult: left * right, ast.Div: left / right}[type(node.op)]
+        if isinstance(node, ast.Call) and getattr(node.func, "id", None) == "int" and len(node.args) == 1:
+            return math.trunc(value(node.args[0]))
+        raise ValueError(f"cannot evaluate {ast.dump(node)}")
+    return value(ast.parse(expression, mode="eval"))
 
 
-def cases():
-    return [pytest.param(path, id=path.stem) for path in [SAMPLE, *LEAVES]]
+def project_cells(schematic, text):
+    cells = {path.stem for path in schematic.parent.glob("*.sym")}
+    cells |= {path.stem for path in XSCHEM.glob("*.sym")}
+    cells |= set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+    return {cell.lower() for cell in cells}
 
 
-def test_leaves_exist():
-    assert LEAVES, "leaves/ holds no .spice file, so only tests/cases/leaf_sample.spice was checked"
+# checks
+
+def check_devices(schematic, folder):
+    text = netlist(schematic, folder)
+    _, devices = subcircuit(text, schematic.stem)
+    assert devices, f"{schematic.name} netlists no device"
+    subcircuits = project_cells(schematic, text)
+    problems = []
+    for name, nets, model, parameters in devices:
+        if model.lower() in subcircuits:
+            if "m" in parameters:
+                problems.append(f"{name}: m={parameters['m']} on the project subcircuit {model}")
+            continue
+        if not model.startswith("sky130_fd_pr__"):
+            problems.append(f"{name}: {model} is not a model of the kit")
+            continue
+        if re.match(r"sky130_fd_pr__[np]fet", model):
+            for key in JUNCTIONS:
+                if key not in parameters:
+                    problems.append(f"{name}: no {key}")
+                elif not evaluate(parameters[key], parameters) > 0:
+                    problems.append(f"{name}: {key}={parameters[key]} is not above zero")
+    if problems:
+        raise AssertionError("; ".join(problems))
 
 
-def test_committed_views_are_current():
-    assert LEAVES, "leaves/ holds no .spice file to check against xschem/"
-    result = subprocess.run([sys.executable, str(SCRIPT), "--check", *map(str, LEAVES)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+def group_names(text, names):
+    # a group text opens with its units, as in "c1b to c1l: units"
+    match = re.match(r"\s*([\w\s,]+?):", text)
+    if not match:
+        return set()
+    words = re.split(r"\s*,\s*|\s+and\s+|\s+", match.group(1).strip().lower())
+    if not all(word in names or word == "to" for word in words):
+        return set()
+    named = set()
+    index = 0
+    while index < len(words):
+        if index + 2 < len(words) and words[index + 1] == "to":
+            first, last = words[index], words[index + 2]
+            if first[:-1] == last[:-1]:
+                named |= {first[:-1] + chr(code) for code in range(ord(first[-1]), ord(last[-1]) + 1)}
+            index += 3
+            continue
+        if words[index] in names:
+            named.add(words[index])
+        index += 1
+    return named
 
 
-@pytest.mark.parametrize("leaf", cases())
-def test_netlist_matches_leaf(leaf, tmp_path):
-    result = generate(tmp_path, leaf)
-    assert result.returncode == 0, result.stderr
-    netlist = xschem(tmp_path, tmp_path / f"{leaf.stem}.sch", f"{leaf.stem}.spice")
-    assert_equivalent(leaf.read_text(), netlist, leaf.stem)
+def distance(item, box):
+    left, top, right, bottom = box
+    dx = max(left - item["x"], 0, item["x"] - right)
+    dy = max(top - item["y"], 0, item["y"] - bottom)
+    return math.hypot(dx, dy)
 
 
-@pytest.mark.parametrize("leaf", cases())
-def test_symbol_pin_order(leaf, tmp_path):
-    views = tmp_path / "views"
-    assert generate(views, leaf).returncode == 0
-    ports, _ = read_subckt(leaf.read_text(), leaf.stem)
-
-    # the wrapper names the symbol without a path, so xschem must find it on the library path
-    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"C {{{leaf.stem}.sym}} 0 0 0 0 {{name=x1}}"]
-    symbol = (views / f"{leaf.stem}.sym").read_text()
-    boxes = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", symbol, re.M)
-    assert [box[4] for box in boxes] == ports
-    for index, (left, top, right, bottom, port) in enumerate(boxes):
-        x = (float(left) + float(right)) / 2
-        y = (float(top) + float(bottom)) / 2
-        lines.append(f"C {{devices/iopin.sym}} {x:g} {y:g} 0 0 {{name=p{index} lab=top_{port}}}")
-    (tmp_path / "wrapper.sch").write_text("\n".join(lines) + "\n")
-
-    netlist = xschem(tmp_path, tmp_path / "wrapper.sch", "wrapper.spice",
-                     library=views, top_is_subckt=False)
-    call = next(line.split() for line in netlist.splitlines() if line.startswith("x1 "))
-    assert call == ["x1", *[f"top_{port}" for port in ports], leaf.stem]
-    assert read_subckt(netlist, leaf.stem)[0] == ports
+def check_reasons(schematic):
+    devices = [item for item in instances(schematic) if not item["symbol"].startswith("devices/")]
+    assert devices, f"{schematic.name} places no device"
+    notes = texts(schematic)
+    names = {item["name"].lower() for item in devices}
+    grouped = set().union(*(group_names(note["text"], names) for note in notes))
+    lonely = [item["name"] for item in devices if item["name"].lower() not in grouped
+              and min((distance(item, note["box"]) for note in notes), default=math.inf) > REASON_DISTANCE]
+    if lonely:
+        raise AssertionError(f"no reason within {REASON_DISTANCE} of {', '.join(lonely)}")
 
 
-@pytest.mark.parametrize("leaf", cases())
-def test_ngspice_operating_point(leaf, tmp_path):
-    assert generate(tmp_path, leaf).returncode == 0
-    netlist = tmp_path / f"{leaf.stem}.spice"
-    xschem(tmp_path, tmp_path / f"{leaf.stem}.sch", netlist.name)
-    ports, _ = read_subckt(netlist.read_text(), leaf.stem)
-
-    # supplies by name, every other port through 1 Mohm to mid-rail
-    sources = ["VMID mid 0 0.9"]
-    for port in ports:
-        if re.match(r"(VDD|VCC|AVDD)", port, re.I):
-            sources.append(f"V_{port} {port} 0 1.8")
-        elif re.match(r"(VSS|GND|AVSS)", port, re.I):
-            sources.append(f"V_{port} {port} 0 0")
-        else:
-            sources.append(f"R_{port} {port} mid 1e6")
-    deck = [
-        f"{leaf.stem} operating point",
-        f".lib {KIT_LIB} tt",
-        f".include {netlist}",
-        *sources,
-        f"Xdut {' '.join(ports)} {leaf.stem}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        f"print v({ports[0]})",
-        ".endc",
-        ".end",
-    ]
-    (tmp_path / "deck.spice").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL, timeout=600)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert not re.search(r"^\s*error|fatal|singular|not found|unknown", log, re.I | re.M), log
-    assert re.search(rf"^v\({ports[0]}\) = ", log, re.I | re.M), log
+def instantiations(cell, decks):
+    found = []
+    for deck in decks:
+        for line in spice_lines(deck.read_text()):
+            if re.match(r"x\S*\s", line, re.I):
+                name, nets, model, _ = split_device(line)
+                if model.lower() == cell.lower():
+                    found.append((deck.name, name, nets))
+    return found
 
 
-GOOD_LINE = "XMN1 a INP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ; sizing note"
-BAD_LINE = "XMN2 b INP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1"
+def check_ports(schematic, decks, folder):
+    symbol = schematic.with_suffix(".sym")
+    pins = symbol_pins(symbol)
+    ports = schematic_ports(schematic)
+    assert len(set(pins)) == len(pins), f"{symbol.name} repeats a pin: {pins}"
+    assert len(set(ports)) == len(ports), f"{schematic.name} repeats a port pin: {ports}"
+    assert set(ports) == set(pins), \
+        f"port pins of {schematic.name} {sorted(ports)} differ from the pins of {symbol.name} {sorted(pins)}"
+
+    netlisted, _ = subcircuit(netlist(schematic, folder), schematic.stem)
+    assert netlisted == pins, f"xschem writes {schematic.stem} with ports {netlisted}, {symbol.name} has {pins}"
+
+    # a net that carries a port's name must sit at that port
+    calls = instantiations(schematic.stem, decks)
+    assert calls, f"no deck among {[deck.name for deck in decks]} instantiates {schematic.stem}"
+    by_name = {pin.lower(): index for index, pin in enumerate(pins)}
+    for deck, name, nets in calls:
+        assert len(nets) == len(pins), f"{deck}: {name} connects {len(nets)} nets to {len(pins)} ports"
+        for index, net in enumerate(nets):
+            if net.lower() in by_name:
+                assert by_name[net.lower()] == index, \
+                    f"{deck}: {name} connects {net} to port {pins[index]}, not to port {net}"
 
 
-@pytest.mark.parametrize("line, message", [
-    pytest.param(BAD_LINE.replace("nfet_01v8", "nfet_01v8_hvt"), "unknown model", id="unknown model"),
-    pytest.param(BAD_LINE.replace(" b ", " "), "needs 4 pins", id="missing pin"),
-    pytest.param(BAD_LINE.replace(" b ", " b c "), "needs 4 pins", id="extra pin"),
-    pytest.param(BAD_LINE + " mult=2", "unknown parameter", id="unknown parameter"),
-    pytest.param(BAD_LINE.replace("W=2 ", ""), "missing W", id="missing width"),
-    pytest.param(BAD_LINE.replace("L=1", "L=1 nf=1.5"), "integer", id="fractional fingers"),
-    pytest.param(BAD_LINE.replace("XMN2", "XMN1"), "repeated device", id="repeated device"),
-    pytest.param("XR1 b VSS VSS sky130_fd_pr__res_xhigh_po W=1 L=4 nf=2", "unknown parameter",
-                 id="resistor fingers"),
-    pytest.param("MN2 b INP VSS VSS nfet W=2 L=1", "only X device lines", id="bare mosfet"),
-    pytest.param("R1 b VSS 10k", "only X device lines", id="bare resistor"),
-    pytest.param("+ W=2", "only X device lines", id="continuation"),
-    pytest.param(".param unit=2", "only X device lines", id="parameter card"),
+def check_not_generated(folder):
+    files = sorted(path for path in folder.iterdir() if path.is_file())
+    assert files, f"{folder} holds no file"
+    marked = [path.name for path in files if re.search(r"\bgenerated\b", path.read_text(errors="replace"), re.I)]
+    if marked:
+        raise AssertionError(f"{', '.join(marked)} say that they are generated")
+
+
+# the leaves
+
+@pytest.fixture(scope="session")
+def scratch(tmp_path_factory):
+    return tmp_path_factory.mktemp("schematics")
+
+
+def test_leaves_are_the_schematics():
+    assert sorted(leaves()) == sorted(path.stem for path in XSCHEM.glob("*.sch"))
+    for cell in leaves():
+        assert (XSCHEM / f"{cell}.sym").is_file(), f"no xschem/{cell}.sym"
+
+
+@pytest.mark.parametrize("cell", leaves())
+def test_devices_carry_the_kit_models_and_junctions(cell, scratch):
+    check_devices(XSCHEM / f"{cell}.sch", scratch / cell)
+
+
+@pytest.mark.parametrize("cell", leaves())
+def test_every_device_has_its_reason(cell):
+    check_reasons(XSCHEM / f"{cell}.sch")
+
+
+@pytest.mark.parametrize("cell", leaves())
+def test_ports_agree(cell, scratch):
+    check_ports(XSCHEM / f"{cell}.sch", sorted((REPO / "spice").glob("*.spice")), scratch / f"{cell}_ports")
+
+
+def test_no_schematic_says_it_is_generated():
+    check_not_generated(XSCHEM)
+
+
+# the cases, one fault each
+
+def case(name):
+    return CASES / name / "case_cell.sch"
+
+
+def test_good_case_passes_every_check(tmp_path):
+    check_devices(case("good"), tmp_path / "devices")
+    check_reasons(case("good"))
+    check_ports(case("good"), [CASES / "good" / "top.spice"], tmp_path / "ports")
+    check_not_generated(CASES / "good")
+
+
+@pytest.mark.parametrize("order", ["far text first", "far text last"])
+def test_reason_is_the_nearest_text(order, tmp_path):
+    # the title lies beyond the limit, so a check that took one text in file order would fail one way
+    records = case("good").read_text().split("\n")
+    notes = [line for line in records if line.startswith("T {")]
+    title = next(line for line in notes if line.startswith("T {case_cell:"))
+    rest = [line for line in records if line not in notes]
+    reasons = [line for line in notes if line != title]
+    ordered = [title, *reasons] if order == "far text first" else [*reasons, title]
+    schematic = tmp_path / "case_cell.sch"
+    schematic.write_text("\n".join(rest[:6] + ordered + rest[6:]))
+    check_reasons(schematic)
+
+
+def test_reason_moved_away_fails():
+    with pytest.raises(AssertionError, match=r"no reason within 300 of MN1$"):
+        check_reasons(case("reason_moved"))
+
+
+@pytest.mark.parametrize("name", ["port_swapped_sym", "port_swapped_instance"])
+def test_swapped_port_order_fails(name, tmp_path):
+    with pytest.raises(AssertionError, match=r"connects [AB] to port [AB], not to port [AB]"):
+        check_ports(case(name), [CASES / name / "top.spice"], tmp_path)
+
+
+@pytest.mark.parametrize("name", ["pin_missing", "pin_extra"])
+def test_port_pins_differ_from_symbol_fails(name, tmp_path):
+    with pytest.raises(AssertionError, match="differ from the pins of case_cell.sym"):
+        check_ports(case(name), [CASES / name / "top.spice"], tmp_path)
+
+
+def test_port_check_without_instantiation_fails(tmp_path):
+    deck = tmp_path / "empty.spice"
+    deck.write_text("* instantiates nothing\n")
+    with pytest.raises(AssertionError, match="instantiates case_cell"):
+        check_ports(case("good"), [deck], tmp_path)
+
+
+def test_missing_symbol_fails(tmp_path):
+    with pytest.raises(AssertionError, match=r"missing .*missing_sym/case_cell\.sym"):
+        check_ports(case("missing_sym"), [CASES / "good" / "top.spice"], tmp_path)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(AssertionError, match="missing"):
+        check_reasons(CASES / "good" / "no_such_cell.sch")
+    with pytest.raises(AssertionError, match="missing"):
+        check_devices(CASES / "good" / "no_such_cell.sch", tmp_path)
+
+
+def test_zero_junction_area_fails(tmp_path):
+    with pytest.raises(AssertionError, match=r"^XMN1: ad=0 is not above zero$"):
+        check_devices(case("junction_zero"), tmp_path)
+
+
+def test_ideal_device_fails(tmp_path):
+    with pytest.raises(AssertionError, match=r"^R1: 10k is not a model of the kit$"):
+        check_devices(case("ideal_device"), tmp_path)
+
+
+def test_m_on_project_subcircuit_fails(tmp_path):
+    with pytest.raises(AssertionError, match=r"^x1: m=2 on the project subcircuit case_child$"):
+        check_devices(case("m_on_subcircuit"), tmp_path)
+
+
+def test_generated_mark_fails():
+    with pytest.raises(AssertionError, match="case_cell.sch say that they are generated"):
+        check_not_generated(CASES / "generated")
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("c1b to c1l: units equal to c1a", {"c1b", "c1c", "c1d", "c1e", "c1f", "c1g", "c1h", "c1i", "c1j", "c1k", "c1l"}),
+    ("c1l to c1b: units", set()),
+    ("mn1, mn2 and mn3: one reason", {"mn1", "mn2", "mn3"}),
+    ("matches mn1", set()),
+    ("mn1 of the core: a title", set()),
 ])
-def test_garbled_line_is_rejected(line, message, tmp_path):
-    leaf = tmp_path / "garbled.spice"
-    leaf.write_text(f".subckt garbled INP VSS\n{GOOD_LINE}\n{line}\n.ends\n")
-    result = generate(tmp_path / "views", leaf)
-    assert result.returncode != 0
-    assert "garbled.spice:3:" in result.stderr and message in result.stderr, result.stderr
-    assert not (tmp_path / "views").exists()
+def test_group_text_names(text, expected):
+    names = {"c1a", "c1b", "c1l", "mn1", "mn2", "mn3"}
+    assert group_names(text, names) == expected
 
 
-def test_good_leaf_is_accepted(tmp_path):
-    leaf = tmp_path / "good.spice"
-    leaf.write_text(f".subckt good INP VSS\n{GOOD_LINE}\n.ends\n")
-    result = generate(tmp_path, leaf)
-    assert result.returncode == 0, result.stderr
-
-
-def test_output_is_deterministic_and_checked(tmp_path):
-    first, second = tmp_path / "first", tmp_path / "second"
-    assert generate(first, SAMPLE).returncode == 0
-    assert generate(second, SAMPLE).returncode == 0
-    for view in ("leaf_sample.sch", "leaf_sample.sym"):
-        assert (first / view).read_text() == (second / view).read_text()
-    assert generate(first, SAMPLE, check=True).returncode == 0
-
-    schematic = first / "leaf_sample.sch"
-    schematic.write_text(schematic.read_text().replace("W=20", "W=21", 1))
-    result = generate(first, SAMPLE, check=True)
-    assert result.returncode == 1
-    assert "leaf_sample.sch" in result.stderr
-
-
-def test_schematic_header(tmp_path):
-    assert generate(tmp_path, SAMPLE).returncode == 0
-    schematic = (tmp_path / "leaf_sample.sch").read_text()
-    first_text = next(line for line in schematic.splitlines() if line.startswith("T {"))
-    assert "generated by xschem/make_schematics.py from tests/cases/leaf_sample.spice" in first_text.lower()
-    assert "not" in first_text.lower() and "by hand" in first_text.lower()
+@pytest.mark.parametrize("expression, value", [
+    ("int((nf+1)/2) * W/nf * 0.29", 0.58),
+    ("2*int((nf+2)/2) * (W/nf + 0.29)", 4.58),
+    ("0", 0),
+])
+def test_junction_expressions(expression, value):
+    assert evaluate(expression, {"W": "2", "nf": "1"}) == pytest.approx(value)
