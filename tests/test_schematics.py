@@ -13,7 +13,7 @@ CASES = REPO / "tests" / "cases" / "schematics"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 XSCHEMRC = PDK_ROOT / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
 
-# a reason must start within this many xschem units of its device's origin
+# a reason's text box must come this close to its device's origin, in xschem units
 REASON_DISTANCE = 300
 PORT_SYMBOLS = ("devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym")
 JUNCTIONS = ("ad", "as", "pd", "ps")
