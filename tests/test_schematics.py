@@ -203,6 +203,17 @@ def check_devices(schematic, folder):
         raise AssertionError("; ".join(problems))
 
 
+def name_range(first, last):
+    # r2 to r25 counts the number on, c1b to c1l the last letter
+    numbered = [re.fullmatch(r"(.*?)(\d+)", name) for name in (first, last)]
+    if all(numbered) and numbered[0].group(1) == numbered[1].group(1):
+        prefix = numbered[0].group(1)
+        return {f"{prefix}{number}" for number in range(int(numbered[0].group(2)), int(numbered[1].group(2)) + 1)}
+    if first[:-1] == last[:-1]:
+        return {first[:-1] + chr(code) for code in range(ord(first[-1]), ord(last[-1]) + 1)}
+    return set()
+
+
 def group_names(text, names):
     # a group text opens with its units, as in "c1b to c1l: units"
     match = re.match(r"\s*([\w\s,]+?):", text)
@@ -215,9 +226,7 @@ def group_names(text, names):
     index = 0
     while index < len(words):
         if index + 2 < len(words) and words[index + 1] == "to":
-            first, last = words[index], words[index + 2]
-            if first[:-1] == last[:-1]:
-                named |= {first[:-1] + chr(code) for code in range(ord(first[-1]), ord(last[-1]) + 1)}
+            named |= name_range(words[index], words[index + 2])
             index += 3
             continue
         if words[index] in names:
@@ -406,12 +415,13 @@ def test_generated_mark_fails():
 @pytest.mark.parametrize("text, expected", [
     ("c1b to c1l: units equal to c1a", {"c1b", "c1c", "c1d", "c1e", "c1f", "c1g", "c1h", "c1i", "c1j", "c1k", "c1l"}),
     ("c1l to c1b: units", set()),
+    ("R2 to R25:\nthe same unit", {f"r{number}" for number in range(2, 26)}),
     ("mn1, mn2 and mn3: one reason", {"mn1", "mn2", "mn3"}),
     ("matches mn1", set()),
     ("mn1 of the core: a title", set()),
 ])
 def test_group_text_names(text, expected):
-    names = {"c1a", "c1b", "c1l", "mn1", "mn2", "mn3"}
+    names = {"c1a", "c1b", "c1l", "mn1", "mn2", "mn3", "r2", "r25"}
     assert group_names(text, names) == expected
 
 
