@@ -11,6 +11,8 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
 WIDTH = 1000
+# the wide sheets get more pixels, so that their reasons stay readable
+WIDER = {"ingmir_buffer": 2600, "ingmir_a3_ota": 1800}
 MARGIN = 10
 
 
@@ -74,7 +76,7 @@ def drawing_bounds(svg):
     return min(xs) - MARGIN, min(ys) - MARGIN, max(xs) + MARGIN, max(ys) + MARGIN
 
 
-def render(svg):
+def render(svg, width=WIDTH):
     import cairosvg
 
     svg = re.sub(r"#[0-9a-fA-F]{6}\b", light_colour, svg)
@@ -83,7 +85,7 @@ def render(svg):
     svg = re.sub(r'width="[^"]*" height="[^"]*"',
                  f'width="{right - left:.1f}" height="{bottom - top:.1f}" '
                  f'viewBox="{left:.1f} {top:.1f} {right - left:.1f} {bottom - top:.1f}"', svg, count=1)
-    return cairosvg.svg2png(bytestring=svg.encode(), output_width=WIDTH, background_color="white")
+    return cairosvg.svg2png(bytestring=svg.encode(), output_width=width, background_color="white")
 
 
 def write_png(png, path, source):
@@ -104,7 +106,7 @@ def main():
         for cell in options.cells:
             schematic = REPO / "xschem" / f"{cell}.sch"
             try:
-                png = render(export_svg(schematic, Path(scratch)))
+                png = render(export_svg(schematic, Path(scratch)), WIDER.get(cell, WIDTH))
                 write_png(png, REPO / "doc" / f"{cell}_schematic.png", f"xschem/{cell}.sch")
             except (ImportError, OSError, RuntimeError, subprocess.SubprocessError) as error:
                 sys.exit(f"schematic_png: {cell}: {error}")
