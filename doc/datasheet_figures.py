@@ -48,6 +48,9 @@ DECK_ROWS = {
                              "hold the model to the short ngspice deck that the {bench} bench runs on each sample"),
 }
 
+# the drawn blocks of the whole amplifier
+BLOCKS = {"ingmir_core", "ingmir_a3", "ingmir_bias"}
+
 GAIN_CODES = (("00", 28), ("01", 34), ("10", 40))
 
 # code windows of the function bench (G stepped every 80 ms)
@@ -285,7 +288,9 @@ def read_netlists(folder, bench):
 
 
 def netlist_label(netlists):
-    extracted, _ = netlists
+    extracted, schematic = netlists
+    if set(extracted) >= BLOCKS and not schematic:
+        return "whole amplifier extracted"
     return "extracted core" if "ingmir_core" in extracted else "extracted layout" if extracted else "schematic"
 
 

@@ -113,6 +113,17 @@ def test_sources(run):
     assert "model" not in run.netlists
 
 
+@pytest.mark.parametrize("netlists, label", [
+    ((("ingmir_a3", "ingmir_bias", "ingmir_core"), ()), "whole amplifier extracted"),
+    ((("ingmir_a3", "ingmir_core"), ("ingmir_bias",)), "extracted core"),
+    ((("ingmir_bias", "ingmir_core"), ("ingmir_a3",)), "extracted core"),
+    ((("ingmir_a3",), ("ingmir_bias", "ingmir_core")), "extracted layout"),
+    (((), ("ingmir_a3", "ingmir_bias", "ingmir_core")), "schematic"),
+])
+def test_source_label_names_what_ran_extracted(netlists, label):
+    assert sheet.netlist_label(netlists) == label
+
+
 # tables
 
 def test_rst_tables(run):
