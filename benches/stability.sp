@@ -1,5 +1,8 @@
 * ingmir loop gains by double injection: buffers in common mode and in antiphase, A3 at codes 00, 01, 10 and 11
 .include ../spice/ingmir.spice
+* the blocks that stay schematic, for the drawn A3's own configuration (signoff drops a listed cell's copy)
+.include ../build/spice/ingmir_core.spice
+.include ../build/spice/ingmir_bias.spice
 .include rig.sp
 .include steady.sp
 .include opguard.sp
