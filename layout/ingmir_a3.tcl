@@ -454,8 +454,10 @@ hwire m3 $vcasn_track [tcl::mathfunc::min {*}$ends(vcasn)] $port_vcasn
 
 # gain switches beside X: pmos row below, nmos row above, X and the taps on tracks between them
 set switch_x {86.0 91.0 96.0}
-set low_tracks [dict create en28b 29.0 en34b 29.8 en40b 30.6 g0b 31.4 G0 32.2 G1 33.0]
-set y_switch_p [expr {30.6 + 0.6 + 0.6 + [half_y switch_p]}]
+set low_base [expr {$x_track + 1.4}]
+set low_tracks {}
+foreach net {en28b en34b en40b g0b G0 G1} {dict set low_tracks $net [expr {$low_base + 0.8 * [dict size $low_tracks]}]}
+set y_switch_p [expr {[dict get $low_tracks en40b] + 0.6 + 0.6 + [half_y switch_p]}]
 set x_line [expr {$y_switch_p + [half_y switch_p] + 0.8}]
 set tap_line [expr {$x_line + 0.8}]
 set y_switch_n [expr {$tap_line + 0.6 + 0.3 + [half_y switch_n]}]
@@ -525,7 +527,7 @@ foreach n {2 4} {
 }
 
 # decoder row between the switch tracks, every pin contacted at the height of the cells' inputs
-set y_decoder [expr {33.0 + 1.0}]
+set y_decoder [expr {[dict get $low_tracks G1] + 1.0}]
 set x_decoder 104.0
 set cells {tapvpwrvgnd_1 {} inv_1 {A G0 Y g0b} inv_1 {A G1 Y en40b} inv_1 {A en40b Y en40}
     nor2_1 {A G1 B g0b Y en34} inv_1 {A en34 Y en34b} nor2_1 {A en34 B en40 Y en28} inv_1 {A en28 Y en28b} tapvpwrvgnd_1 {}}
