@@ -97,3 +97,27 @@ proc mos {name k x y {vias {}} {rotated 0}} {
     magic::gencell sky130::sky130_fd_pr__[model $k] $name w [w $k] l [l $k] nf [nf $k] guard 1 {*}$vias
     place $name [expr {$::flip * $x}] $y $rotated
 }
+
+# Miller arrays: the top plates' tabs run down to out_y and the bottom plates' strips up to nz_y on m4
+proc miller_reach {miller} {
+    set l [expr {double([dict get $miller l])}]
+    expr {([dict get $miller ny] - 1) / 2.0 * ($l + 1.6) + $l / 2 + 0.8}
+}
+proc miller_array {name x y miller out_y nz_y} {
+    set w [expr {double([dict get $miller w])}]
+    set nx [dict get $miller nx]
+    set reach [miller_reach $miller]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$miller
+    place $name $x $y
+    set tabs {}
+    set strips {}
+    for {set j 0} {$j < $nx} {incr j} {
+        set cx [expr {$x + ($j - ($nx - 1) / 2.0) * ($w + 3.06)}]
+        lappend tabs [expr {$cx - 0.73}]
+        lappend strips [expr {$cx + ($w + 1.86) / 2 - 0.26}]
+    }
+    foreach tab $tabs {rect m4 [expr {$tab - 0.26}] [expr {$y - $reach}] [expr {$tab + 0.26}] $out_y}
+    foreach strip $strips {rect m4 [expr {$strip - 0.26}] [expr {$y + $reach}] [expr {$strip + 0.26}] $nz_y}
+    return [list $tabs $strips]
+}

@@ -141,24 +141,10 @@ foreach x [list [expr {$x_r2 - 30}] [expr {$x_r2 - 10}] [expr {$x_r2 + 10}] [exp
 }
 
 # Miller array, OUT on its plate tabs below and nz on its strips above, as in the core
-set miller_w [expr {double([dict get $miller w])}]
-set miller_l [expr {double([dict get $miller l])}]
-set miller_nx [dict get $miller nx]
-set miller_reach [expr {([dict get $miller ny] - 1) / 2.0 * ($miller_l + 1.6) + $miller_l / 2 + 0.8}]
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 {*}$miller
-place c1 $x_miller $y_miller
-set tabs {}
-set strips {}
-for {set j 0} {$j < $miller_nx} {incr j} {
-    set cx [expr {$x_miller + ($j - ($miller_nx - 1) / 2.0) * ($miller_w + 3.06)}]
-    lappend tabs [expr {$cx - 0.73}]
-    lappend strips [expr {$cx + ($miller_w + 1.86) / 2 - 0.26}]
-}
+set miller_reach [miller_reach $miller]
 set y_out [expr {$y_miller - $miller_reach - 1.0}]
 set y_nz [expr {$y_miller + $miller_reach + 1.0}]
-foreach x $tabs {rect m4 [expr {$x - 0.26}] [expr {$y_miller - $miller_reach}] [expr {$x + 0.26}] $y_out}
-foreach x $strips {rect m4 [expr {$x - 0.26}] [expr {$y_miller + $miller_reach}] [expr {$x + 0.26}] $y_nz}
+lassign [miller_array c1 $x_miller $y_miller $miller $y_out $y_nz] tabs strips
 
 # nulling resistor turned along x above the array, nz at its left end
 set y_nulling [expr {$y_nz + 3.0}]

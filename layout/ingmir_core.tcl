@@ -93,8 +93,7 @@ set y_r1 [expr {$r1_ring - 1.5 * $r1_pitch}]
 set nulling_half [resistor_side 0.69]
 set x_nulling [expr {$island_edge - 3.0 - $nulling_half}]
 set miller_w [expr {double([dict get $miller w])}]
-set miller_l [expr {double([dict get $miller l])}]
-set miller_reach [expr {([dict get $miller ny] - 1) / 2.0 * ($miller_l + 1.6) + $miller_l / 2 + 0.8}]
+set miller_reach [miller_reach $miller]
 set x_miller [expr {$x_nulling - $nulling_half - 2.0 - ([dict get $miller nx] * ($miller_w + 3.06) - 1.2) / 2}]
 set y_miller 10.0
 
@@ -108,7 +107,7 @@ proc buffer {name side} {
         load_pitch y_load_upper y_load_lower load_top out_low1 out_low2 x_drop cascode_drops
         y_cascode n1a_track n1b_track y_tail tail_ring vss_track vss_line y_r1
         nulling_length nulling_half x_nulling nulling_bottom x_nz
-        miller miller_w miller_l miller_reach x_miller y_miller} {upvar #0 $var $var}
+        miller miller_w miller_reach x_miller y_miller} {upvar #0 $var $var}
     set ::flip $side
     array set port [expr {$side > 0 ? {inp INP fb FB1 out OUT1} : {inp INN fb FB2 out OUT2}}]
     array set track [list inp $pair_track fb [expr {$pair_track + 0.8}] s1 [expr {$pair_track + 1.6}] \
@@ -274,22 +273,9 @@ proc buffer {name side} {
     # the Miller array is not mirrored, so both buffers see one orientation
     # its plate tabs stick out at both ends, so OUT is joined below it and nz above
     set ::flip 1
-    set x_array [expr {$side * $x_miller}]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${name}_c1 {*}$miller
-    place ${name}_c1 $x_array $y_miller
-    set nx [dict get $miller nx]
-    set tabs {}
-    set strips {}
-    for {set j 0} {$j < $nx} {incr j} {
-        set cx [expr {$x_array + ($j - ($nx - 1) / 2.0) * ($miller_w + 3.06)}]
-        lappend tabs [expr {$cx - 0.73}]
-        lappend strips [expr {$cx + ($miller_w + 1.86) / 2 - 0.26}]
-    }
     set y_out [expr {$y_miller - $miller_reach - 1.0}]
     set y_nz [expr {$y_miller + $miller_reach + 1.0}]
-    foreach x $tabs {rect m4 [expr {$x - 0.26}] [expr {$y_miller - $miller_reach}] [expr {$x + 0.26}] $y_out}
-    foreach x $strips {rect m4 [expr {$x - 0.26}] [expr {$y_miller + $miller_reach}] [expr {$x + 0.26}] $y_nz}
+    lassign [miller_array ${name}_c1 [expr {$side * $x_miller}] $y_miller $miller $y_out $y_nz] tabs strips
     set out_ends [lsort -real [concat $tabs [expr {$side * $out_trunk}]]]
     set nz_ends [lsort -real [concat $strips [expr {$side * $x_nz}]]]
     hwire m4 $y_out [lindex $out_ends 0] [lindex $out_ends end] 0.6
