@@ -95,6 +95,13 @@ set vss_line -1.3
 set tap1_track -0.3
 set vss_trunk 80.8
 set vdd_trunk 82.0
+set switch_x {86.0 91.0 96.0}
+set x_drop 101.0
+set x_decoder 104.0
+set pulldown_x {124.0 135.0}
+set ibias_drop 141.0
+set tap2_track 54.2
+set tap4_track 55.0
 
 # r2 string: 27 rows of four units turned along x, dummies in the first and last rows,
 # each column of 25 units one segment, threaded as a serpentine from OUT at the top left
@@ -439,7 +446,6 @@ set port_vcasn [expr {$x_mirror + 1.5 * $cascode_pitch + 3.0}]
 hwire m3 $vcasn_track [tcl::mathfunc::min {*}$ends(vcasn)] $port_vcasn
 
 # gain switches beside X: pmos row below, nmos row above, X and the taps on tracks between them
-set switch_x {86.0 91.0 96.0}
 set low_base [expr {$x_track + 1.4}]
 set low_tracks {}
 foreach net {en28b en34b en40b g0b G0 G1} {dict set low_tracks $net [expr {$low_base + 0.8 * [dict size $low_tracks]}]}
@@ -449,7 +455,7 @@ set tap_line [expr {$x_line + 0.8}]
 set y_switch_n [expr {$tap_line + 0.6 + 0.3 + [half_y switch_n]}]
 set high_base [expr {$y_switch_n + [half_y switch_n] + 1.4}]
 set high_tracks [dict create en28 $high_base en34 [expr {$high_base + 0.8}] en40 [expr {$high_base + 1.6}]]
-set ends(x) [list 101.0]
+set ends(x) [list $x_drop]
 foreach x $switch_x tap {1 2 4} code {28 34 40} {
     set xp [expr {$x + 1.5}]
     mos sw${code}_n switch_n $x $y_switch_n {viagl 100 viagr 100}
@@ -474,10 +480,10 @@ foreach x $switch_x tap {1 2 4} code {28 34 40} {
     lappend ends(en${code}b) [expr {$xp + 1.0}]
 }
 hwire m3 $x_line [tcl::mathfunc::min {*}$ends(x)] [tcl::mathfunc::max {*}$ends(x)] 0.5
-vwire m2 101.0 $x_track $x_line
-via 101.0 $x_track 2 3
-via 101.0 $x_line 2 3
-hwire m3 $x_track 101.0 $x_drain
+vwire m2 $x_drop $x_track $x_line
+via $x_drop $x_track 2 3
+via $x_drop $x_line 2 3
+hwire m3 $x_track $x_drop $x_drain
 
 # switch rings: nmos to the VSS trunk, pmos to the VDD trunk, their wells merged
 set edges_n [list $vss_trunk]
@@ -494,8 +500,6 @@ rect nwell [expr {[lindex $switch_x 0] + 1.5 - [half_x switch_p] - 0.27}] [expr 
     [expr {[lindex $switch_x end] + 1.5 + [half_x switch_p] + 0.27}] [expr {$y_switch_p + [half_y switch_p] + 0.27}]
 
 # taps of the r2 string to their switches
-set tap2_track 54.2
-set tap4_track 55.0
 via [dict get $tap_x 1] [dict get $tap_y 1] 1 2
 vwire m2 [dict get $tap_x 1] [dict get $tap_y 1] $tap1_track
 via [dict get $tap_x 1] $tap1_track 2 3
@@ -514,7 +518,6 @@ foreach n {2 4} {
 
 # decoder row between the switch tracks, every pin contacted at the height of the cells' inputs
 set y_decoder [expr {[dict get $low_tracks G1] + 1.0}]
-set x_decoder 104.0
 set cells {tapvpwrvgnd_1 {} inv_1 {A G0 Y g0b} inv_1 {A G1 Y en40b} inv_1 {A en40b Y en40}
     nor2_1 {A G1 B g0b Y en34} inv_1 {A en34 Y en34b} nor2_1 {A en34 B en40 Y en28} inv_1 {A en28 Y en28b} tapvpwrvgnd_1 {}}
 set pins {inv_1 {A 0.405 Y 0.935} nor2_1 {A 1.12 B 0.26 Y 0.69}}
@@ -535,11 +538,10 @@ foreach {cell nets} $cells {
 set x_decoder_end $x
 
 # pin pull-downs, gates on IBIAS, drains on the pins
-set ibias_drop 141.0
 set pulldown_line [expr {$y_decoder + 2.72 + 1.0}]
 set y_pulldown [expr {$pulldown_line + [half_y pulldown]}]
 set pd_ibias [expr {$y_pulldown + [half_y pulldown] + 1.4}]
-foreach name {pd0 pd1} x {124.0 135.0} net {G0 G1} {
+foreach name {pd0 pd1} x $pulldown_x net {G0 G1} {
     mos $name pulldown $x $y_pulldown {viagb 100}
     jump [strip pulldown $x -1] $y_pulldown $pulldown_line
     drop [strip pulldown $x 1] $y_pulldown [dict get $low_tracks $net]
@@ -548,10 +550,11 @@ foreach name {pd0 pd1} x {124.0 135.0} net {G0 G1} {
     vwire m2 $x $exit $pd_ibias
     via $x $pd_ibias 2 3
 }
-ringline $pulldown_line 119.0 140.0
-hwire m1 $y_decoder $x_decoder_end 119.3 0.48
-vwire m1 119.3 $y_decoder $pulldown_line 0.4
-hwire m3 $pd_ibias 124.0 $ibias_drop
+set pulldown_left [expr {[lindex $pulldown_x 0] - [half_x pulldown]}]
+ringline $pulldown_line $pulldown_left [expr {[lindex $pulldown_x end] + [half_x pulldown]}]
+hwire m1 $y_decoder $x_decoder_end $pulldown_left 0.48
+vwire m1 $pulldown_left $y_decoder $pulldown_line 0.4
+hwire m3 $pd_ibias [lindex $pulldown_x 0] $ibias_drop
 vwire m2 $ibias_drop $pd_ibias $ibias_track
 via $ibias_drop $pd_ibias 2 3
 via $ibias_drop $ibias_track 2 3
