@@ -337,8 +337,8 @@ vwire m2 $r2_out_x $r2_top $y_out
 via $r2_out_x $r2_top 1 2
 via $r2_out_x $y_out 2 4
 
-# turn-round mirror, D 5 7 D over D 10 9 D so that each stack runs diagonally, rings merged into one VSS band
-# between the rows; rows are aligned on that band, so an output stack of another width keeps the layout
+# turn-round mirror D 5 7 D over D 10 9 D, each stack diagonal, the rings merged into one VSS band between the rows
+# both rows stand on that band, so an output stack of another width keeps the layout
 set mirror_half [expr {max([half_y mirror_in], [half_y mirror_out])}]
 set mirror_pitch [expr {2 * [half_x mirror_in] + 1.13}]
 set mirin_low 0.9
@@ -378,7 +378,7 @@ foreach k {0 1 2 3} upper {{} mn5 mn7 {}} lower {{} mn10 mn9 {}} {
     set upper_low [expr {$y_upper - [w $k_upper] / 2 + 0.4}]
     set lower_high [expr {$y_lower + [w $k_lower] / 2 - 0.4}]
 
-    # the upper device's outer strip is its drain, up to the cascode; its inner strip goes down to the stack
+    # the upper device's outer strip is its drain, up to the cascode, and its inner strip goes down to the stack
     set drain_net [expr {$k == 1 ? "m1" : "m2"}]
     stub $outer [expr {$y_upper + [w $k_upper] / 2 - 0.4}] [set ${drain_net}_track]
     lappend ends($drain_net) $outer
