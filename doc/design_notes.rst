@@ -1144,3 +1144,87 @@ from 92.39 to 95.50 dB, medians 100.6 to 102.7 dB), cmrr_typical_stretch 95.13 d
 tt, the common-mode loop 66.94 degrees at ff_hot with at least 10.27 dB, and the lowest
 bandwidth 3.01 kHz (ff_hot). The offset rose from 0.088 V with the new draws; it was not
 split again.
+
+Schematics drawn as the source
+------------------------------
+
+The xschem views were written by a program from device lists, with 60 or more net labels a
+cell and no wires. They are now drawn by hand and are the source of the leaf netlists. Each
+sheet was checked by netlisting it: the buffer's, R1's, the bias block's and the gate's
+netlists are byte for byte the ones that the device lists gave, and the R2 segment's and
+A3 OTA's hold the same devices with the same names, models and sizes on the same nets (the
+inner nets of those two compared by connection). The core's LVS still matches 91 devices and
+13 ports (``signoff run signoff/ingmir_core.toml --only lvs``).
+
+* In batch mode xschem's SVG export zooms to the wires and symbols, so a title or a reason
+  outside them was cut off or dropped from the picture. Each sheet carries a thin frame on
+  layer 2 around the drawing.
+* xschem takes a subcircuit's port order from its .sym, not from the pins of the .sch, and
+  exits 10 when the two disagree but still writes a netlist. tests/test_schematics.py holds
+  the pins of both files and the instances in spice/ to one order.
+* A wire that runs through a pin end connects it: a body-to-source short appeared on a trial
+  sheet. Each crossing without a junction was checked in the netlist.
+* Text on layer 8 did not read on the export's dark background, and the reasons of rotated
+  gate devices ran into each other where the bodies faced inward. The reasons use the
+  default text layer, and the gate's bodies go out to the rails.
+
+A3's Miller capacitor in nine units
+-----------------------------------
+
+The kit's MIM generator stops at 30 um a side, so A3's 70 by 70 um Miller capacitor cannot be
+drawn as one device. It is nine units of 23.3 um (4,886 um² against 4,900), placed as a 3 by 3
+array in the layout and as nine instances in the schematic. ``signoff sim signoff/ingmir.toml
+stability --corner tt`` (core extracted, A3 schematic) moved stability_tia from 86.629 to
+86.648 degrees.
+
+Drawn A3
+--------
+
+layout/ingmir_a3.tcl draws A3 in 193.7 by 169.0 um. The R2 string is one array of 4 by 27
+res_xhigh_po_1p41 units of 14.3 um, turned to run along x as R1 does in the core, with the top
+and bottom rows as dummies; each column of 25 units is one segment. Each degeneration resistor
+(717.2 um) is one snaked device of ten fingers, and the nulling resistor one straight device,
+because a node between units falls on the res_xhigh_po trap. The turn-round mirror's stacks
+run diagonally (D 5 7 D over D 10 9 D), so both are centred on the axis. signoff/ingmir_a3.toml
+gives stability_tia 85.51 to 87.39 degrees on the extracted A3 (the schematic in the same
+configuration 85.85 to 87.73), with 1000.4 fF of extracted wiring, 444.8 fF of it from OUT to
+nz along the MIM array's edges.
+
+* The snake generator counts each bend short: ten fingers of 71.0 um extracted as 702.83 um.
+  The fingers are 72.44 um, which extracts as 717.23 um (0.004 % off).
+* The snake generator draws its end contacts in local interconnect only, so the script
+  paints the contacts and metal 1 over them.
+* Devices placed at a pitch of twice the half width plus 0.53 um had rings whose taps stood
+  0.24 um apart. They stand 0.6 um apart.
+* A 0.23 um metal 2 stub between 0.4 um via pads left notches (met2.2), so such stubs are as
+  wide as their pads. The nor2 cells' pins are 0.43 um apart, too close for 0.4 um pads, so
+  each decoder pin gets minimum pads at the height of the inputs. The lone gate contacts of
+  the L = 0.15 and 0.35 um switches fell below metal 1's minimum area and are filled outward.
+* With the turn-round fault's W = 6.5 um the mirror grows taller, and in the first cut its X
+  track ran into en40b (LVS failure, gain -101 dB). The switch and decoder tracks follow the
+  mirror's height, so the fault changes only the two widths.
+
+Drawn bias block
+----------------
+
+layout/ingmir_bias.tcl draws the bias block in 103.5 by 9.0 um: the NMOS units in one row in
+the orientation of the core's tails and sinks (D MN1 MN2 D beside D MN3 D) and the two PMOS
+units above them (D MP1 MP2 D). signoff/ingmir_bias.toml gives the function row 0.012 to
+0.147 dB on the extracted bias block (0.058 dB at tt), with 104.6 fF of wiring.
+
+* The first cut had 72 errors in each deck (KLayout ct.2, Magic mcon.2): dummies with ring
+  contacts on all four sides put the last cuts of a side and of the top or bottom row closer
+  than 0.19 um at every corner. Dummies keep ring contacts on their top and bottom only, and
+  the sources reach their rail by a metal 2 jumper.
+* A Tcl word written as ``-$inward`` became the string ``--1`` and stopped Magic. The sign is
+  taken inside ``expr``.
+
+Noise groups of flat blocks
+---------------------------
+
+The model bench grouped the noise of A3 by the schematic's instance paths (turn-round mirror,
+R2 string, switches, decoder). An extracted block is one flat subcircuit with renumbered
+devices, so those names are gone, and A3's devices would have fallen into the bench's own
+group. The groups are now the three blocks. The total is unchanged, because every group is
+summed. The noise and model A3 decks, whose R2 and switch copies instantiated A3's
+sub-cells, include the leaves' own netlists from build/xschem.
