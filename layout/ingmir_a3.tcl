@@ -1,6 +1,6 @@
 # device sizes from the ingmir_a3_ota, ingmir_tgate and ingmir_a3 schematics, w per finger
 array set size {
-    pair       {nfet_01v8_lvt 4    4    1}
+    pair       {nfet_01v8_lvt 2    4    1}
     load       {pfet_01v8_lvt 2    10   1}
     tail       {nfet_01v8     1.7  8    1}
     driver     {pfet_01v8_lvt 10   1    2}
@@ -168,6 +168,8 @@ via $vss_trunk $y_nulling 1 2
 
 
 # degeneration resistors turned upside down so that both ends face the pair, with a straight dummy outside each
+# r1 and r2 stay one snake each, mirror images side by side, because a node between units would fall on the
+# res_xhigh_po trap at power-up
 set y_snake $y_miller
 set snake_pitch 21.08
 set snake_end [expr {$y_snake + 36.48}]
@@ -200,20 +202,23 @@ foreach side {-1 1} {
     set dummy_top [expr {$y_snake + $dummy_ring}]
 }
 
-# channel between the resistors and the pair
+# channel between the resistors and the pair, s2 below the tail and s1 above it
 set tail_track [expr {$dummy_top + 1.0}]
-set source_track [expr {$tail_track + 0.8}]
+set s2_track [expr {$tail_track - 0.8}]
+set s1_track [expr {$tail_track + 0.8}]
 set ibias_track [expr {$tail_track + 1.6}]
 set vss_track [expr {$tail_track + 2.4}]
 foreach x $snake_ties {stub $x [expr {$x == [lindex $snake_ties 2] || $x == [lindex $snake_ties 3] ? $dummy_top : $y_snake + 38.125}] $vss_track}
 
-# input pair D 1 2 D, sources inward to the resistors, drains outward up to the load
+# input pair D 1A 2A 2B 1B D, sources inward to the resistors, drains outward up to the load
+# side 1 is mn1 on VREF and r1, side 2 is mn2 on XG and r2
 set y_pair [expr {$vss_track + 0.5 + [half_y pair]}]
 set pair_pitch [expr {2 * [half_x pair] + 1.13}]
-foreach k {0 1 2 3} device {pair_dummy0 mn1 mn2 pair_dummy3} {
-    set cx [expr {$x_pair + ($k - 1.5) * $pair_pitch}]
-    set inward [expr {$k < 2 ? 1 : -1}]
-    if {$k == 0 || $k == 3} {
+set pair_reach [expr {2.5 * $pair_pitch + [half_x pair]}]
+foreach k {0 1 2 3 4 5} device {pair_dummy0 mn1a mn2a mn2b mn1b pair_dummy5} side {{} 1 2 2 1 {}} {
+    set cx [expr {$x_pair + ($k - 2.5) * $pair_pitch}]
+    set inward [expr {$k < 3 ? 1 : -1}]
+    if {$side eq ""} {
         mos $device pair $cx $y_pair {viagb 100 viagt 100}
         tie_dummy pair $cx $y_pair 1
         continue
@@ -221,18 +226,21 @@ foreach k {0 1 2 3} device {pair_dummy0 mn1 mn2 pair_dummy3} {
     mos $device pair $cx $y_pair {viagb 100}
     drop $cx [expr {$y_pair - [half_y pair]}] $vss_track
     set source [strip pair $cx $inward]
-    stub $source [expr {$y_pair - [w pair] / 2 + 0.4}] $source_track
-    lappend pair_sources $source
-    lappend pair_drains [strip pair $cx [expr {-$inward}]]
-    lappend pair_gates $cx [gate_exit pair $cx $y_pair 1]
+    stub $source [expr {$y_pair - [w pair] / 2 + 0.4}] [set s${side}_track]
+    lappend ends(s$side) $source
+    lappend pair_drains($side) [strip pair $cx [expr {-$inward}]]
+    lappend pair_gates($side) $cx [gate_exit pair $cx $y_pair 1]
 }
-ringline [expr {$y_pair - [half_y pair]}] [expr {$x_pair - 1.5 * $pair_pitch - [half_x pair]}] [expr {$x_pair + 1.5 * $pair_pitch + [half_x pair]}]
-foreach a $pair_sources b $snake_inner {hwire m3 $source_track $a $b}
-foreach x $snake_inner {stub $x $snake_end $source_track}
+ringline [expr {$y_pair - [half_y pair]}] [expr {$x_pair - $pair_reach}] [expr {$x_pair + $pair_reach}]
+foreach side {1 2} x $snake_inner {
+    stub $x $snake_end [set s${side}_track]
+    lappend ends(s$side) $x
+    hwire m3 [set s${side}_track] [tcl::mathfunc::min {*}$ends(s$side)] [tcl::mathfunc::max {*}$ends(s$side)]
+}
 foreach x $snake_outer {stub $x $snake_end $tail_track}
 
 # tail beside the pair
-set x_tail [expr {$x_pair - 1.5 * $pair_pitch - [half_x pair] - 3.5 - [half_x tail]}]
+set x_tail [expr {$x_pair - $pair_reach - 3.5 - [half_x tail]}]
 mos mn3 tail $x_tail $y_pair {viagt 100}
 set tail_source [strip tail $x_tail -1]
 set tail_drain [strip tail $x_tail 1]
@@ -258,25 +266,26 @@ hwire m3 $vss_track $vss_trunk $sink_source
 via $vss_trunk $vss_track 2 3
 
 # channel between the pair and the load
-set vref_track [expr {[lindex $pair_gates 1] + 0.9}]
+set vref_track [expr {[lindex $pair_gates(1) 1] + 0.9}]
 set xg_track [expr {$vref_track + 0.8}]
 set n1_track [expr {$vref_track + 1.6}]
 set n2_track [expr {$vref_track + 2.4}]
-foreach {x y} $pair_gates track [list $vref_track $xg_track] {
-    vwire m2 $x $y $track
-    via $x $track 2 3
+foreach side {1 2} track [list $vref_track $xg_track] {
+    foreach {x y} $pair_gates($side) {
+        vwire m2 $x $y $track
+        via $x $track 2 3
+    }
+    foreach x $pair_drains($side) {stub $x [expr {$y_pair + [w pair] / 2 - 0.4}] [set n${side}_track]}
 }
-set port_vref [expr {[lindex $pair_gates 0] - 10.0}]
-set port_xg [expr {[lindex $pair_gates 2] + 10.0}]
-hwire m3 $vref_track $port_vref [lindex $pair_gates 0]
-hwire m3 $xg_track [lindex $pair_gates 2] $port_xg
-stub [lindex $pair_drains 0] [expr {$y_pair + [w pair] / 2 - 0.4}] $n1_track
-stub [lindex $pair_drains 1] [expr {$y_pair + [w pair] / 2 - 0.4}] $n2_track
+set port_vref [expr {[lindex $pair_gates(1) 0] - 10.0}]
+set port_xg [expr {[lindex $pair_gates(2) end-1] + 10.0}]
+hwire m3 $vref_track $port_vref [lindex $pair_gates(1) end-1]
+hwire m3 $xg_track [lindex $pair_gates(2) 0] $port_xg
 
 # mirror load D 1 2 D, drains inward over the pair's sources
 set y_load [expr {$n2_track + 0.6 + 0.2 + 0.6 + [half_y load]}]
 set load_pitch [expr {2 * [half_x load] + 1.13}]
-set ends(n2) [lindex $pair_drains 1]
+set ends(n2) $pair_drains(2)
 foreach k {0 1 2 3} device {load_dummy0 mp1 mp2 load_dummy3} net {{} n1 n2 {}} {
     set cx [expr {$x_pair + ($k - 1.5) * $load_pitch}]
     set inward [expr {$k < 2 ? 1 : -1}]
