@@ -239,8 +239,8 @@ foreach side {1 2} x $snake_inner {
 }
 foreach x $snake_outer {stub $x $snake_end $tail_track}
 
-# tail beside the pair
-set x_tail [expr {$x_pair - $pair_reach - 3.5 - [half_x tail]}]
+# tail beside the pair, its drain stub just clear of the left dummy's tie
+set x_tail [expr {$x_pair - $pair_reach - 3.3 - [half_x tail]}]
 mos mn3 tail $x_tail $y_pair {viagt 100}
 set tail_source [strip tail $x_tail -1]
 set tail_drain [strip tail $x_tail 1]
@@ -262,7 +262,8 @@ jump $sink_source [expr {$y_sink + [w sink] / 2 - 0.4}] [expr {$y_sink + [half_y
 stub $sink_source [expr {$y_sink - [w sink] / 2 + 0.4}] $vss_track
 via $x_sink [gate_exit sink $x_sink $y_sink -1] 2 3
 hwire m3 $ibias_track $x_tail $x_sink
-hwire m3 $vss_track $vss_trunk $sink_source
+# as wide as the via pads on it, because the drops of 1A and 1B leave notches beside the resistors' ties
+hwire m3 $vss_track $vss_trunk $sink_source 0.5
 via $vss_trunk $vss_track 2 3
 
 # channel between the pair and the load
