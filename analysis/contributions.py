@@ -30,7 +30,7 @@ BUFFER_SINK = ["XMN4", "XMN8", "XMN7", "XMN4A", "XMN4B", "XMN8A", "XMN8B", "XMN7
 BUFFER_TAIL = ["XMN3", "XMN3A", "XMN3B"]
 BUFFER_MILLER = [f"XC1{unit}" for unit in "ABCDEFGHIJKL"] + ["XR1"]
 TURN_ROUND = ["XMN5", "XMN9", "XMN6", "XMN7", "XMN10", "XMN8"]
-A3_OTA = ["XMN1A", "XMN1B", "XMN2A", "XMN2B", "XR1", "XR2", "XMP1", "XMP2", "XMN3", "XR3", "XC1", "XMP3", "XMN4"]
+A3_OTA = ["XMN1A", "XMN1B", "XMN2A", "XMN2B", "XR1", "XR2", "XMP1", "XMP2", "XMN3", "XR3", "XMP3", "XMN4"] + [f"XC1{unit}" for unit in "ABCDEFGHI"]
 
 GROUPS = {
     "cmrr": {
