@@ -1228,3 +1228,20 @@ devices, so those names are gone, and A3's devices would have fallen into the be
 group. The groups are now the three blocks. The total is unchanged, because every group is
 summed. The noise and model A3 decks, whose R2 and switch copies instantiated A3's
 sub-cells, include the leaves' own netlists from build/xschem.
+
+A3's input pair in halves
+-------------------------
+
+The first cut drew A3's input pair as one device a side (XMN1 and XMN2, W = 4 um), so the row
+D N1 N2 D could not put both centroids on its axis. Each side is now two halves of W = 2 um
+in parallel, in the schematic as in the layout, drawn as D 1A 2A 2B 1B D with both halves of
+a side wired alike. The degeneration resistors stay one snaked device each, mirror-image
+neighbours with a dummy outside each. ``signoff run signoff/ingmir_a3.toml`` then gave
+stability_tia 85.49 to 87.37 degrees (85.51 to 87.39 before), LVS 153 devices and 11 ports,
+and 1014.4 fF of wiring (1000.4 before).
+
+* The wider row pushed the tail to the left, and its drain stub landed 0.03 um from the left
+  dummy resistor's tie to VSS. The gap from the tail to the pair is 3.3 um instead of 3.5.
+* The ring drops of the outer halves came within 0.2 um of the snakes' ring ties, and their
+  0.5 um via pads stuck out of the 0.4 um VSS track on metal 3, leaving notches under 0.3 um.
+  That track is 0.5 um wide.

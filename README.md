@@ -92,7 +92,8 @@ row (D 1A 2A 2B 1B D) between its two degeneration resistors, each one snaked de
 res_xhigh_po trap. The turn-round mirror's stacks run diagonally (D 5 7 D over D 10 9 D) with
 their cascodes as D 6 8 D, so both are centred on the axis. The Miller capacitor is a 3 by 3
 array of MIM units, the gain gates stand beside X, and the decoder's seven kit cells lie in one
-row with a tap cell at each end, beside the pull-downs.
+row with a tap cell at each end, beside the pull-downs. The cell measures 193.7 by 169.0 um
+(32,732 um²).
 
 ![Layout of ingmir_a3](doc/ingmir_a3_layout.png)
 
