@@ -3,7 +3,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ingmir_buffer ingmir_r1 ingmir_bias ingmir_a3_ota ingmir_r2_segment ingmir_tgate
-LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CELLS := build/spice/ingmir_core.spice build/spice/ingmir_a3.spice build/spice/ingmir_bias.spice
 PYTHON_EXE ?= python3
 

@@ -7,8 +7,8 @@ xcore VDD VSS INP INN OUT1 FB1 OUT2 FB2 COPY1 COPY2 IBIAS vcasp vcasn ingmir_cor
 xa3 VDD VSS VREF X XG OUT MIRIN G0 G1 IBIAS vcasn ingmir_a3
 xbias VDD VSS IBIAS vcasp vcasn ingmir_bias
 
-* wire loads, about 0.1 fF/um of metal 2 over the routes expected between blocks; the buffer
-* outputs and everything else inside the drawn core come from its extraction
+* wire loads, about 0.1 fF/um of metal 2 over the routes expected between blocks; every net
+* inside the core, A3 and the bias block comes from their extractions
 cwinp INP VSS 20f
 cwinn INN VSS 20f
 cwcopy1 COPY1 VSS 40f
