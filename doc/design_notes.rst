@@ -1245,3 +1245,47 @@ and 1014.4 fF of wiring (1000.4 before).
 * The ring drops of the outer halves came within 0.2 um of the snakes' ring ties, and their
   0.5 um via pads stuck out of the 0.4 um VSS track on metal 3, leaving notches under 0.3 um.
   That track is 0.5 um wide.
+
+Whole amplifier extracted
+-------------------------
+
+With A3 and the bias block drawn, signoff/ingmir.toml simulates all three blocks from their
+extractions. The clean-clone CI run of commit ccc8930 (four configurations, 9 min 38 s on
+8 cores) against that of commit 3d1c0c2 (core extracted, A3 and the bias block schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 3d1c0c2
+     - ccc8930
+   * - cmrr_50hz, worst sample
+     - 92.391 dB (ss_cold_cmlow s1)
+     - 92.343 dB (ss_cold_cmlow s1)
+   * - offset_40db, worst sample
+     - 0.108 V (ss_cold_cmlow s7)
+     - 0.121 V (ss_cold_cmlow s4)
+   * - bandwidth_min
+     - 3006.5 Hz (ff_hot)
+     - 2986.9 Hz (ff_hot)
+   * - stability_tia
+     - 85.64 deg (ff_hot)
+     - 85.29 deg (ff_hot)
+   * - gain_margin_tia
+     - 29.88 dB
+     - 28.74 dB
+   * - function
+     - 0.147 dB (ff_hot)
+     - 0.149 dB (ff_hot)
+   * - noise_input, gain_40db, supply_current, stability_buffer
+     - 4.056 uV, 39.924 dB, 5.133 uA, 66.945 deg
+     - 4.057 uV, 39.923 dB, 5.133 uA, 66.933 deg
+
+The A3 loop lost 0.35 degrees and 1.1 dB of gain margin to the extracted wiring, most of it
+the 445 fF from OUT to nz along the MIM array's edges, and the lowest bandwidth moved by
+0.7 %. The offset and CMRR rows are mismatch figures. Their samples moved once A3 and the
+bias block were drawn: the run before A3's pair was split gave 0.114 V at ss_cold_cmlow
+sample 7, the run after it 0.121 V at sample 4. That the extracted blocks' instances take
+other mismatch draws than the schematic's is the likely cause; it was not traced. The
+offset stays inside the plan's 0.15 V target. Earlier draws moved the worst offset sample
+from 0.088 to 0.108 V (design notes above), so the move is within that spread.
