@@ -28,7 +28,7 @@ GROUPS = [
     ("tails", BUFFER + r"xmn3[ab]?\b"),
     ("drivers and copies", BUFFER + r"xmp(3|4|5|6)[ab]?\b"),
     ("sinks", BUFFER + r"xmn(4|7|8)[ab]?\b"),
-    ("miller and nulling", BUFFER + r"x(c1[a-f]|r1)\b"),
+    ("miller and nulling", BUFFER + r"x(c1[a-l]|r1)\b"),
     ("turn-round mirror", r"\.xa3\.xota\.xmn(5|6|7|8|9|10)\b"),
     ("a3", r"\.xa3\.xota\."),
     ("r2 string ends and switches", r"\.xa3\.(xseg|xsw)"),
@@ -81,9 +81,15 @@ def main(argv=None):
     parser.add_argument("--spiceinit", type=Path, required=True, help="the run's folder holding .spiceinit")
     arguments = parser.parse_args(argv)
     deck = (arguments.run / "run.sp").read_text()
-    if "setplot noise2" not in deck:
+    # an extracted block is flat with renumbered devices, so its noise would all land in the bench's group
+    if re.search(r"^\* \w+, extracted by ", (arguments.run / "cells.spice").read_text(), re.M):
+        raise NoiseGroupError("the run simulated an extraction; group by device needs a --schematic run")
+    analysis = re.search(r"^noise v\(out,vref\) .*$", deck, re.M)
+    if not analysis:
         raise NoiseGroupError("the deck has no noise run")
-    deck = deck.replace("setplot noise2", "setplot noise1\nset filetype=ascii\nwrite groups.raw\nsetplot noise2", 1)
+    # the spectra lie in the plot before the integrated noise, which the deck goes on reading
+    deck = (deck[:analysis.end()] + "\nsetplot previous\nset filetype=ascii\nwrite groups.raw\nsetplot next"
+            + deck[analysis.end():])
     with tempfile.TemporaryDirectory() as folder:
         scratch = Path(folder)
         (scratch / "run.sp").write_text(deck)

@@ -31,7 +31,8 @@ echo "settled = $settled"
 reset
 optran 0 0 $held_source $held_step 3m 1m
 noise v(out,vref) vdp dec 10 0.5 150 1
-setplot noise1
+* the spectra lie in the plot before the integrated noise
+setplot previous
 set filetype=ascii
 write model_noise.raw
 .endc

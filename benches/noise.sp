@@ -54,7 +54,8 @@ set r2_ohm = "$&r2"
 reset
 optran 0 0 $held_source $held_step 3m 1m
 noise v(out,vref) vdp lin 300 0.5 150 1
-setplot noise2
+* plots are numbered across analyses, so an operating point found on a retry moves their names;
+* the integrated noise is the current plot here and the spectra lie in the plot before it
 
 * the resistor bodies are noiseless in ngspice, so their thermal noise is scaled from the 1 kohm lead
 * R1 sits across the input, R2 is referred back through the gain 2 R2/R1
@@ -74,7 +75,7 @@ echo "r2_40db_ohm = $r2_ohm"
 * input-referred density for the datasheet: the resistor bodies are white, so their share of the
 * total is spread evenly over the swept band, 0.5 to 150 Hz
 set body_total = "$&added"
-setplot noise1
+setplot previous
 let band = vecmax(frequency) - vecmin(frequency)
 let inoise_density = sqrt(inoise_spectrum^2 + $body_total/band)
 if $settled

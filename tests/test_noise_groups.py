@@ -54,3 +54,14 @@ def test_the_bodies_line_is_read_and_its_absence_fails():
     assert noise_groups.bodies_uv("vn_uv = 4.8\nvn_resistor_bodies_uv = 0.372\n") == pytest.approx(0.372)
     with pytest.raises(noise_groups.NoiseGroupError):
         noise_groups.bodies_uv("vn_uv = 4.8\n")
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("* ingmir_core, extracted by Magic\n.subckt ingmir_core VDD VSS\n.ends\n", "extraction"),
+    (".include /build/spice/ingmir_core.spice\n", "no noise run"),
+])
+def test_an_extracted_run_or_a_deck_without_noise_fails(tmp_path, cells, message):
+    (tmp_path / "run.sp").write_text("* deck\n.control\nop\n.endc\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    with pytest.raises(noise_groups.NoiseGroupError, match=message):
+        noise_groups.main([str(tmp_path), "--spiceinit", str(tmp_path)])

@@ -267,7 +267,8 @@ The share of each device group in one CMRR or offset sample is measured by
 `python3 analysis/contributions.py SAMPLE --figure cmrr|offset --spiceinit SPICE`, where SAMPLE
 is one sample's folder of a `signoff sim signoff/ingmir.toml cmrr --schematic` (or offset) run
 and SPICE is that run's spice folder. `python3 analysis/noise_groups.py RUN --spiceinit SPICE`
-splits the input noise of one noise-bench run folder by device group. Both are design analyses
+splits the input noise of one noise-bench run folder of a `--schematic` run by device group,
+and refuses an extracted run, whose devices are renumbered. Both are design analyses
 and do not run in CI.
 
 ## Tools
