@@ -1289,3 +1289,93 @@ sample 7, the run after it 0.121 V at sample 4. That the extracted blocks' insta
 other mismatch draws than the schematic's is the likely cause; it was not traced. The
 offset stays inside the plan's 0.15 V target. Earlier draws moved the worst offset sample
 from 0.088 to 0.108 V (design notes above), so the move is within that spread.
+
+Crossings with every block extracted
+------------------------------------
+
+The shortest benches of every block were run once more at five crossings outside the locked
+corners, on the whole amplifier extracted, from a scratch configuration (build/crossings.toml,
+not committed: the benches, cells and spice settings of signoff/ingmir.toml with these
+corners and no rows). ``signoff sim build/crossings.toml gain stability idd function thd
+bandwidth noise`` and ``signoff sim build/crossings.toml cmrr offset --samples 5 --corner C``
+at each corner, on 2026-12-25, gave:
+
+.. list-table:: Crossings (whole amplifier extracted)
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 0 C, high passives, 0.8 V
+     - ff, 1.62 V, 70 C, low passives, 1.0 V
+     - ss, 1.98 V, 70 C, low passives, 1.0 V
+     - fs, 1.62 V, 0 C, high passives, 0.8 V
+     - sf, 1.62 V, 0 C, high passives, 1.0 V
+   * - CMRR, worst of 5 (dB)
+     - 93.55
+     - 97.15
+     - 98.01
+     - 92.51
+     - 94.89
+   * - offset, worst of 5 (V)
+     - 0.113
+     - 0.101
+     - 0.106
+     - 0.114
+     - 0.119
+   * - gain at 40 dB (dB)
+     - 39.98
+     - 39.92
+     - 39.98
+     - 39.99
+     - 39.99
+   * - lowest bandwidth (Hz)
+     - 3428
+     - 2974
+     - 4042
+     - 4022
+     - 3623
+   * - noise, 0.5 to 150 Hz (uVrms)
+     - 3.71
+     - 4.08
+     - 4.01
+     - 3.65
+     - 3.71
+   * - THD at 40 Hz (%)
+     - 0.0094
+     - 0.057
+     - 0.0085
+     - 0.0079
+     - 0.0066
+   * - buffer margin (deg)
+     - 93.0
+     - 66.0
+     - 79.1
+     - 94.7
+     - 94.3
+   * - A3 margin (deg)
+     - 86.7
+     - 85.3
+     - 85.7
+     - 87.1
+     - 86.8
+   * - function, worst gain error (dB)
+     - 0.063
+     - 0.140
+     - 0.058
+     - 0.046
+     - 0.049
+   * - supply current (uA)
+     - 4.67
+     - 4.67
+     - 5.64
+     - 5.61
+     - 4.63
+
+Every row met its limit. No block stopped working, so no case was added as a row.
+
+The first pass printed no noise figure at fs, 0 C: source stepping ended off the guard there,
+the ramp held, and the extra operating point moved the names of the noise plots, which the
+bench read as noise1 and noise2 (ngspice numbers plots across analyses, so they were noise2
+and noise3). The noise bench and the model's noise deck now take the integrated noise as the
+current plot after the analysis and the spectra from the plot before it (``setplot
+previous``), and the same corner then gave 3.65 uVrms. At the locked corners the guard held on
+the first point, so no figure of the CI run moved.
