@@ -1379,3 +1379,7 @@ and noise3). The noise bench and the model's noise deck now take the integrated 
 current plot after the analysis and the spectra from the plot before it (``setplot
 previous``), and the same corner then gave 3.65 uVrms. At the locked corners the guard held on
 the first point, so no figure of the CI run moved.
+
+The clean-clone CI run of commit 6beadde, after the noise decks' plot fix, gave the same
+figures as that of ccc8930 in every row of the four configurations (spec/values.csv equal),
+in 8 min 39 s on 8 cores.

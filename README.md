@@ -135,9 +135,8 @@ The slack at both corners is timed with the flow's one typical-RC extraction.
 
 ## Results
 
-The figures below come from the `.ci/run` of a clean clone of commit ccc8930 on
-2026-12-25 (the commits after it change documents and generated pictures, not the circuits,
-layouts or benches), whose `make test` runs `signoff run` on signoff/ingmir_core.toml,
+The figures below come from the `.ci/run` of a clean clone of commit 6beadde on
+2026-12-25 (the commits after it change documents only), whose `make test` runs `signoff run` on signoff/ingmir_core.toml,
 signoff/ingmir_a3.toml, signoff/ingmir_bias.toml and signoff/ingmir.toml. Every transistor
 row simulates the whole amplifier extracted: the core, A3 and the bias block each extracted
 from its layout (capacitance only), with estimated wire loads between the blocks. The CMRR and offset rows take 20 fixed-seed
@@ -261,7 +260,7 @@ rtl/ingmir_decoder.sv in Yosys, and runs in pytest.
 CI runs `.ci/run`, which installs the Python packages, checks the tools, prints the pending
 list and calls `make test`. It needs one verdict for each configuration in signoff/ and fails
 on SIGNOFF FAIL or SIGNOFF ERROR from any. It passes on SIGNOFF PASS, and on SIGNOFF OPEN
-while the open items stand on the pending list. The whole of `.ci/run` took 9 min 38 s on 8 cores in the run above.
+while the open items stand on the pending list. The whole of `.ci/run` took 8 min 39 s on 8 cores in the run above.
 
 The share of each device group in one CMRR or offset sample is measured by
 `python3 analysis/contributions.py SAMPLE --figure cmrr|offset --spiceinit SPICE`, where SAMPLE
