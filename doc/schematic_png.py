@@ -10,9 +10,9 @@ import tempfile
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
-WIDTH = 1000
-# the wide sheets get more pixels, so that their reasons stay readable
-WIDER = {"ingmir_buffer": 2600, "ingmir_a3_ota": 1800}
+# pixels per xschem unit of the wiring's width, so that text reads alike on every sheet, within a range
+SCALE = 0.7
+WIDTH = (1000, 2600)
 MARGIN = 10
 
 
@@ -76,7 +76,15 @@ def drawing_bounds(svg):
     return min(xs) - MARGIN, min(ys) - MARGIN, max(xs) + MARGIN, max(ys) + MARGIN
 
 
-def render(svg, width=WIDTH):
+def sheet_width(schematic):
+    xs = [float(x) for line in schematic.read_text().splitlines() if line.startswith("N ")
+          for x in line.split()[1:5:2]]
+    if not xs:
+        raise RuntimeError(f"{schematic} has no wires")
+    return round(min(max(SCALE * (max(xs) - min(xs)), WIDTH[0]), WIDTH[1]))
+
+
+def render(svg, width):
     import cairosvg
 
     svg = re.sub(r"#[0-9a-fA-F]{6}\b", light_colour, svg)
@@ -106,7 +114,7 @@ def main():
         for cell in options.cells:
             schematic = REPO / "xschem" / f"{cell}.sch"
             try:
-                png = render(export_svg(schematic, Path(scratch)), WIDER.get(cell, WIDTH))
+                png = render(export_svg(schematic, Path(scratch)), sheet_width(schematic))
                 write_png(png, REPO / "doc" / f"{cell}_schematic.png", f"xschem/{cell}.sch")
             except (ImportError, OSError, RuntimeError, subprocess.SubprocessError) as error:
                 sys.exit(f"schematic_png: {cell}: {error}")
